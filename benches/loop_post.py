@@ -1,0 +1,63 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure.loop import phase_margin
+from measure.waveform import MeasureError
+from measure.wrdata import read_wrdata
+
+LOWEST = 10e3
+RON_TOLERANCE = 0.25
+
+
+def loop(folder, name):
+    data = read_wrdata(folder / f"loop_{name}.txt", [name])
+    frequency = data["frequency"]
+    if frequency[0] != LOWEST:
+        raise MeasureError(f"loop_{name}.txt starts at {frequency[0]:.4g} Hz, expected {LOWEST:.4g} Hz")
+    return frequency, data[name]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+
+    operating = read_wrdata(folder / "loop_op.txt", ["ron_op_ohm", "ron_tran_ohm", "boost_v"])
+    ron_op = float(operating["ron_op_ohm"][0])
+    ron_tran = float(operating["ron_tran_ohm"][0])
+    boost = float(operating["boost_v"][0])
+    if boost <= 0:
+        raise SystemExit(f"the lone bootswitch gave no boost ({boost:.4g} V)")
+    if not (ron_op > 0 and ron_tran > 0):
+        raise SystemExit(f"switch on-resistance not positive: op {ron_op:.4g} Ohm, transient {ron_tran:.4g} Ohm")
+    if abs(ron_op - ron_tran) > RON_TOLERANCE * ron_tran:
+        raise SystemExit(f"flip-around switch on-resistance in the op ({ron_op:.4g} Ohm) differs from the lone "
+                         f"bootswitch transient ({ron_tran:.4g} Ohm) by more than {RON_TOLERANCE:.0%}")
+
+    frequency, differential = loop(folder, "dm")
+    margin = phase_margin(frequency, differential)
+    pm = margin.pm_deg if margin.dc_sign == 1 else 0.0
+
+    cm_frequency, common = loop(folder, "cm")
+    cm_sign = 1 if common[0].real > 0 else -1
+    if cm_sign == 1:
+        cm_margin = phase_margin(cm_frequency, common).pm_deg
+    else:
+        cm_margin = 0.0
+
+    print(f"pm_deg = {pm:.4g}")
+    print(f"unity_mhz = {margin.unity_hz / 1e6:.4g}")
+    print(f"dc_gain_db = {20 * np.log10(abs(differential[0])):.4g}")
+    print(f"cm_pm_deg = {cm_margin:.4g}")
+    print(f"cm_dc_sign = {cm_sign}")
+    print(f"cm_dc_gain_db = {20 * np.log10(abs(common[0])):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, ValueError) as error:
+        raise SystemExit(f"loop: {error}")

@@ -1,0 +1,36 @@
+* GENSA sfdr: 0.8 Vpp differential tone at 31/64 of 10 MS/s, 70 clock periods
+.include ../spice/gensa.spice
+.include fixture.spice
+.param vdd=1.2
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+xref vdd iref reference
+
+* CLOCK AND POWER-DOWN
+vclock clocksource 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
+rclock clocksource clk 100
+vpd pdsource 0 pwl(0 {vdd} 55n {vdd} 56n 0)
+rpd pdsource pd 1k
+
+* TONE
+vinp inputp 0 sin({vdd/2} 0.2 4.84375meg)
+vinn inputn 0 sin({vdd/2} -0.2 4.84375meg)
+rinp inputp inp 50
+rinn inputn inn 50
+vcm cmsource 0 {vdd/2}
+rcm cmsource vcm 50
+
+* DEVICE UNDER TEST
+xdut vdd 0 inp inn outp outn vcm iref clk pd ready gensa
+xloadp outp 0 load
+xloadn outn 0 load
+
+.control
+save v(outp) v(outn) v(clk) v(ready)
+tran 0.5n 7u
+set wr_singlescale
+set wr_vecnames
+wrdata sfdr.txt v(outp) v(outn) v(clk) v(ready)
+.endc
+.end

@@ -1,0 +1,32 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure.spectrum import falling_edges, held_samples, sfdr_db
+from measure.waveform import sample_at
+from measure.wrdata import read_wrdata
+
+RECORD = 64
+TONE_BIN = 31
+DELAY = 40e-9
+
+
+def main():
+    data = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "sfdr.txt", ["v(outp)", "v(outn)", "v(clk)", "v(ready)"])
+    time, vdd = data["time"], float(os.environ["SIGNOFF_VDD"])
+    edges = falling_edges(time, data["v(clk)"], vdd)
+    edges = edges[edges + DELAY < time[-1]]
+    ready = edges[sample_at(time, data["v(ready)"], edges + DELAY, "ready") > vdd / 2]
+    if ready.size < RECORD:
+        raise SystemExit(f"only {ready.size} samples flagged ready, the record needs {RECORD}")
+    record = ready[-RECORD:]
+    samples = held_samples(time, data["v(outp)"] - data["v(outn)"], record, DELAY)
+    print(f"record_first_edge_ns = {record[0] * 1e9:.6g}")
+    print(f"amplitude_v = {(samples.max() - samples.min()) / 2:.5g}")
+    print(f"sfdr_db = {sfdr_db(samples, TONE_BIN):.5g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,42 @@
+* GENSA wake: power-down released just after each clk edge and just before a falling edge
+.include ../spice/gensa.spice
+.include fixture.spice
+.param vdd=1.2
+.param release=51n
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+xref vdd iref reference
+
+* CLOCK AND POWER-DOWN
+vclock clocksource 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
+rclock clocksource clk 100
+vpd pdsource 0 pwl(0 {vdd} {release} {vdd} {release+0.5n} 0)
+rpd pdsource pd 1k
+
+* DC INPUT
+vinp inputp 0 {vdd/2+0.2}
+vinn inputn 0 {vdd/2-0.2}
+rinp inputp inp 50
+rinn inputn inn 50
+vcm cmsource 0 {vdd/2}
+rcm cmsource vcm 50
+
+* DEVICE UNDER TEST
+xdut vdd 0 inp inn outp outn vcm iref clk pd ready gensa
+xloadp outp 0 load
+xloadn outn 0 load
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(vcm) v(clk) v(pd) v(ready) v(xdut.xcore.xota.n1p) v(xdut.xcore.xota.n1n) v(xdut.xcore.xota.s) v(xdut.xcore.xota.g) v(xdut.run)
+foreach moment 1n 51n 49n
+  alterparam release = $moment
+  reset
+  tran 0.2n 600n
+  wrdata wake_$moment v(outp) v(outn) v(vcm) v(clk) v(pd) v(ready) v(xdut.xcore.xota.n1p) v(xdut.xcore.xota.n1n) v(xdut.xcore.xota.s) v(xdut.xcore.xota.g) v(xdut.run)
+  destroy all
+end
+.endc
+.end

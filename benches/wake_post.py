@@ -1,0 +1,61 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure.settle import ready_sample
+from measure.spectrum import falling_edges
+from measure.waveform import crossings, sample_at
+from measure.wrdata import read_wrdata
+
+RELEASES = ["1n", "51n", "49n"]
+DELAY = 40e-9
+STEADY_AFTER = 2
+
+
+def one_release(path, vdd):
+    names = ["v(outp)", "v(outn)", "v(vcm)", "v(clk)", "v(pd)", "v(ready)", "v(xdut.xcore.xota.n1p)",
+             "v(xdut.xcore.xota.n1n)", "v(xdut.xcore.xota.s)", "v(xdut.xcore.xota.g)", "v(xdut.run)"]
+    data = read_wrdata(path, names)
+    time = data["time"]
+    release = crossings(time, data["v(pd)"], vdd / 2, "falling")
+    if release.size != 1:
+        raise SystemExit(f"{path.name}: pd falls {release.size} times, once expected")
+    release = release[0]
+    diff = data["v(outp)"] - data["v(outn)"]
+    edges = falling_edges(time, data["v(clk)"], vdd)
+    edges = edges[edges + DELAY < time[-1]]
+    flagged = edges[sample_at(time, data["v(ready)"], edges + DELAY, "ready") > vdd / 2]
+    if flagged.size <= STEADY_AFTER:
+        raise SystemExit(f"{path.name}: only {flagged.size} samples flagged ready")
+    steady = float(sample_at(time, diff, [flagged[STEADY_AFTER] + DELAY], "steady")[0])
+    first = ready_sample(time, data["v(ready)"], diff, edges, steady, vdd, DELAY)
+
+    # BIAS RAMP, FROM RELEASE TO THE FIRST HOLD
+    run = crossings(time, data["v(xdut.run)"], vdd / 2, "rising")
+    if run.size == 0:
+        raise SystemExit(f"{path.name}: run never rises")
+    ramp = (time >= release) & (time <= run[0])
+    before_hold = (time >= release) & (time <= first.edge)
+    tracking = np.abs(data["v(xdut.xcore.xota.s)"] - data["v(xdut.xcore.xota.n1p)"])[ramp].max()
+    excursion = np.maximum(np.abs(data["v(outp)"] - data["v(vcm)"]), np.abs(data["v(outn)"] - data["v(vcm)"]))[before_hold].max()
+    return first.sample_time - release, first.error_pct, tracking, excursion, data["v(xdut.xcore.xota.g)"][time > run[0]].min()
+
+
+def main():
+    folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    results = {moment: one_release(folder / f"wake_{moment}", vdd) for moment in RELEASES}
+    for moment, (ready, error, tracking, excursion, gate) in results.items():
+        print(f"release at {moment}: ready after {ready * 1e9:.4g} ns, error {error:.4g} %, "
+              f"|V(S) - V(n1)| up to {tracking * 1e3:.4g} mV, outputs within {excursion * 1e3:.4g} mV of vcm, V(G) at least {gate:.4g} V")
+    print(f"ready_ns = {max(result[0] for result in results.values()) * 1e9:.5g}")
+    print(f"ready_error_pct = {max(result[1] for result in results.values()):.5g}")
+    print(f"ramp_tracking_mv = {max(result[2] for result in results.values()) * 1e3:.5g}")
+    print(f"ramp_excursion_mv = {max(result[3] for result in results.values()) * 1e3:.5g}")
+
+
+if __name__ == "__main__":
+    main()

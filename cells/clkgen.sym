@@ -1,0 +1,48 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 -20 100 200 {}
+T {@symname} -90 205 0 0 0.3 0.3 {}
+T {@name} -90 -40 0 0 0.3 0.3 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=clk dir=in}
+L 4 -120 0 -100 0 {}
+T {clk} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=run dir=in}
+L 4 -120 20 -100 20 {}
+T {run} -95 14 0 0 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=ph1 dir=out}
+L 4 120 0 100 0 {}
+T {ph1} 95 -6 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=ph1_b dir=out}
+L 4 120 20 100 20 {}
+T {ph1_b} 95 14 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=ph1e dir=out}
+L 4 120 40 100 40 {}
+T {ph1e} 95 34 0 1 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=ph1e_b dir=out}
+L 4 120 60 100 60 {}
+T {ph1e_b} 95 54 0 1 0.2 0.2 {}
+B 5 117.5 77.5 122.5 82.5 {name=ph2 dir=out}
+L 4 120 80 100 80 {}
+T {ph2} 95 74 0 1 0.2 0.2 {}
+B 5 117.5 97.5 122.5 102.5 {name=ph2_b dir=out}
+L 4 120 100 100 100 {}
+T {ph2_b} 95 94 0 1 0.2 0.2 {}
+B 5 117.5 117.5 122.5 122.5 {name=reset dir=out}
+L 4 120 120 100 120 {}
+T {reset} 95 114 0 1 0.2 0.2 {}
+B 5 117.5 137.5 122.5 142.5 {name=reset_b dir=out}
+L 4 120 140 100 140 {}
+T {reset_b} 95 134 0 1 0.2 0.2 {}
+B 5 117.5 157.5 122.5 162.5 {name=vdd dir=inout}
+L 4 120 160 100 160 {}
+T {vdd} 95 154 0 1 0.2 0.2 {}
+B 5 117.5 177.5 122.5 182.5 {name=vss dir=inout}
+L 4 120 180 100 180 {}
+T {vss} 95 174 0 1 0.2 0.2 {}

@@ -1,0 +1,22 @@
+.subckt sampler vdd vss topp topn botp botn outp outn vcmin vcm ph1 ph1_b ph1e reset reset_b
+*! in vcmin vcm ph1 ph1_b ph1e reset reset_b
+* SAMPLING CAPACITORS
+C1 topp botp cap_cmim w=36.5u l=36.5u ; Cs 2 pF, top plate to the OTA
+C2 topn botn cap_cmim w=36.5u l=36.5u ; matched to C1
+C3 botp vss cparasitic c=40f ; bottom plate to substrate
+C4 botn vss cparasitic c=40f ; bottom plate to substrate
+C5 topp vss cparasitic c=10f ; top-plate wire
+C6 topn vss cparasitic c=10f ; top-plate wire
+* TOP-PLATE SWITCHES
+M1 topp ph1e vcmin vss sg13_lv_nmos w=4u l=0.13u ng=2 ; vcmin near 0.3 V, so NMOS alone
+M2 topn ph1e vcmin vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to M1
+M3 topp reset vcmin vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds top plates until the first ph1
+M4 topn reset vcmin vss sg13_lv_nmos w=1u l=0.13u ng=1 ; matched to M3
+* OUTPUT RESET
+M5 outp ph1 outn vss sg13_lv_nmos w=4u l=0.3u ng=2 ; shorts the outputs in track
+M6 outp ph1_b outn vdd sg13_lv_pmos w=8u l=0.3u ng=2 ; parallel PMOS for mid-supply
+M7 outp reset vcm vss sg13_lv_nmos w=2u l=0.3u ng=1 ; holds outp at vcm until the first ph1
+M8 outp reset_b vcm vdd sg13_lv_pmos w=4u l=0.3u ng=1 ; parallel PMOS
+M9 outn reset vcm vss sg13_lv_nmos w=2u l=0.3u ng=1 ; holds outn at vcm until the first ph1
+M10 outn reset_b vcm vdd sg13_lv_pmos w=4u l=0.3u ng=1 ; parallel PMOS
+.ends

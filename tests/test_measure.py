@@ -1,0 +1,455 @@
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.loop import phase_margin, return_ratio
+from measure.noise import integrated_rms, root_sum_square
+from measure.settle import ready_sample, settling_error_pct, worst_settling
+from measure.spectrum import falling_edges, held_samples, sfdr_db
+from measure.waveform import MeasureError, crossings
+from measure.wrdata import WrdataError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FS = 10e6
+N = 64
+TONE = 31
+
+
+def ngspice(deck, folder):
+    executable = shutil.which("ngspice")
+    assert executable, "ngspice is not on PATH"
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+    run = subprocess.run([executable, "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
+# WRDATA
+
+def test_wrdata_transient():
+    data = read_wrdata(CASES / "rc_tran.txt", ["v(out)", "V(IN)"])
+    assert list(data) == ["time", "v(out)", "v(in)"]
+    assert data["time"].size == 73
+    late = data["time"] > 1.1e-6
+    tau = 1e3 * 1e-9
+    expected = 1 - np.exp(-(data["time"][late] - 1e-6) / tau)
+    assert np.allclose(data["v(out)"][late], expected, atol=2e-3)
+
+
+def test_wrdata_complex_ac():
+    data = read_wrdata(CASES / "rc_ac.txt", ["v(out)", "v(in)"])
+    frequency = data["frequency"]
+    assert frequency.dtype == float and np.iscomplexobj(data["v(out)"])
+    expected = 1 / (1 + 2j * np.pi * frequency * 1e3 * 1e-9)
+    assert np.allclose(data["v(out)"], expected, rtol=1e-6)
+    assert np.allclose(data["v(in)"], 1)
+
+
+def test_wrdata_expressions_and_mixed_columns():
+    data = read_wrdata(CASES / "rc_ac_expressions.txt")
+    assert list(data) == ["frequency", "ratio", "mag(v(out))", "v(out) - v(in)"]
+    assert np.iscomplexobj(data["ratio"]) and not np.iscomplexobj(data["mag(v(out))"])
+    assert np.allclose(np.abs(data["ratio"]), data["mag(v(out))"], rtol=1e-6)
+    assert data["ratio"][0].real < 0
+
+
+def test_wrdata_repeated_scale():
+    single = read_wrdata(CASES / "rc_ac.txt")
+    multi = read_wrdata(CASES / "rc_ac_multiscale.txt")
+    assert list(multi) == list(single)
+    assert np.array_equal(multi["v(out)"], single["v(out)"])
+
+
+def test_wrdata_matches_ngspice_now(tmp_path):
+    ngspice(CASES / "rc_lowpass.sp", tmp_path)
+    for name in ("rc_ac.txt", "rc_ac_multiscale.txt", "rc_ac_expressions.txt", "rc_tran.txt"):
+        fresh, stored = read_wrdata(tmp_path / name), read_wrdata(CASES / name)
+        assert list(fresh) == list(stored)
+        for key in stored:
+            assert np.allclose(fresh[key], stored[key], rtol=1e-7, atol=1e-15)
+
+
+@pytest.mark.parametrize("name", ["missing.txt", "empty.txt", "header_only.txt", "garbled.txt",
+                                  "nan.txt", "short_line.txt", "underscore.txt"])
+def test_wrdata_bad_files(name):
+    with pytest.raises(WrdataError):
+        read_wrdata(CASES / name)
+
+
+def test_wrdata_missing_column():
+    with pytest.raises(WrdataError, match="v\\(outp\\)"):
+        read_wrdata(CASES / "rc_tran.txt", ["v(out)", "v(outp)"])
+
+
+def test_wrdata_script_exit_code():
+    good = subprocess.run([sys.executable, "-m", "measure.wrdata", str(CASES / "rc_ac.txt"), "v(out)"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert good.returncode == 0 and "v(out) complex 7 points" in good.stdout
+    bad = subprocess.run([sys.executable, "-m", "measure.wrdata", str(CASES / "nan.txt")],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert bad.returncode == 1 and "NaN" in bad.stderr
+
+
+# SPECTRUM
+
+def record(bins_and_amplitudes, offset=0.6, phase=0.3):
+    n = np.arange(N)
+    x = np.full(N, offset)
+    for k, a in bins_and_amplitudes:
+        x += a * np.sin(2 * np.pi * k * n / N + phase * k)
+    return x
+
+
+def test_sfdr_known_harmonic():
+    # 3rd harmonic of bin 31 aliases to bin 29
+    assert sfdr_db(record([(TONE, 0.4), (3 * TONE, 0.4e-3)]), TONE) == pytest.approx(60.0, abs=1e-6)
+    assert sfdr_db(record([(TONE, 0.4), (2, 0.4 * 10**-2.5)])) == pytest.approx(50.0, abs=1e-6)
+
+
+def test_sfdr_nyquist_spur_amplitude():
+    n = np.arange(N)
+    x = 0.4 * np.sin(2 * np.pi * TONE * n / N + 0.3) + 4e-4 * np.cos(np.pi * n)
+    assert sfdr_db(x) == pytest.approx(60.0, abs=1e-6)
+
+
+def test_sfdr_largest_spur_wins_in_both_orders():
+    low_first = record([(TONE, 0.4), (5, 4e-3), (20, 4e-4)])
+    high_first = record([(TONE, 0.4), (5, 4e-4), (20, 4e-3)])
+    assert sfdr_db(low_first) == pytest.approx(40.0, abs=1e-6)
+    assert sfdr_db(high_first) == pytest.approx(40.0, abs=1e-6)
+
+
+def test_sfdr_spur_beside_tone_is_not_leakage():
+    assert sfdr_db(record([(TONE, 0.4), (TONE - 1, 4e-3)])) == pytest.approx(40.0, abs=1e-6)
+
+
+def test_sfdr_rejects_leakage():
+    n = np.arange(N)
+    with pytest.raises(MeasureError, match="exact bin"):
+        sfdr_db(0.4 * np.sin(2 * np.pi * 31.2 * n / N))
+
+
+def test_sfdr_rejects_bad_records():
+    good = record([(TONE, 0.4), (3 * TONE, 4e-4)])
+    with pytest.raises(MeasureError):
+        sfdr_db(good[:8])
+    with pytest.raises(MeasureError):
+        sfdr_db(np.where(np.arange(N) == 5, np.nan, good))
+    with pytest.raises(MeasureError):
+        sfdr_db(np.full(N, 0.6))
+    with pytest.raises(MeasureError, match="bin 30"):
+        sfdr_db(good, 30)
+
+
+def sample_and_hold(delay_error=0.0):
+    """Held waveform of a 4.84375 MHz tone with a 3rd-order term, clock falling at k/fs + 50 ns."""
+    edges = np.arange(N) / FS + 50e-9
+    time = np.linspace(0, edges[-1] + 100e-9, 200001)
+    tone = lambda t: 0.4 * np.sin(2 * np.pi * TONE / N * FS * t)
+    held = np.zeros_like(time)
+    for k, edge in enumerate(edges):
+        value = tone(edge) + 0.05 * tone(edge) ** 3
+        held = np.where(time >= edge, value, held)
+    return time, held, edges, tone
+
+
+def test_held_samples_and_sfdr_chain():
+    time, held, edges, tone = sample_and_hold()
+    samples = held_samples(time, held, edges, 40e-9)
+    x = tone(edges)
+    assert np.allclose(samples, x + 0.05 * x**3, atol=1e-12)
+    # x + b x^3 puts b A^3/4 at 3 f
+    expected = 20 * np.log10(0.4 * (1 + 0.75 * 0.05 * 0.16) / (0.05 * 0.4**3 / 4))
+    assert sfdr_db(samples, TONE) == pytest.approx(expected, abs=1e-3)
+
+
+def test_held_samples_delay_direction():
+    time = np.linspace(0, 1e-6, 1001)
+    value = 2e6 * time + 1
+    assert np.allclose(held_samples(time, value, [100e-9, 500e-9], 40e-9), [1.28, 2.08])
+
+
+def test_held_samples_outside_waveform():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError, match="outside"):
+        held_samples(time, time, [100e-9, 990e-9], 40e-9)
+    with pytest.raises(MeasureError):
+        held_samples(time, time, [], 40e-9)
+    with pytest.raises(MeasureError):
+        held_samples(time, np.where(time > 5e-7, np.nan, time), [100e-9], 40e-9)
+
+
+def test_falling_edges():
+    corners = np.array([0, 50, 51, 100, 101, 150, 151, 200, 201, 250, 251, 300]) * 1e-9
+    levels = np.array([1.2, 1.2, 0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2, 0, 0])
+    time = np.linspace(0, 300e-9, 3001)
+    clock = np.interp(time, corners, levels)
+    edges = falling_edges(time, clock, 1.2)
+    assert np.allclose(edges, [50.5e-9, 150.5e-9, 250.5e-9], rtol=0, atol=1e-15)
+    assert np.allclose(crossings(time, clock, 0.6, "rising"), [100.5e-9, 200.5e-9], rtol=0, atol=1e-15)
+    assert crossings(time, clock, 0.6, "both").size == 5
+
+
+# LOOP
+
+def two_pole_margin(a0, p1, p2):
+    b = p1**2 + p2**2
+    c = (1 - a0**2) * p1**2 * p2**2
+    wc = np.sqrt((-b + np.sqrt(b * b - 4 * c)) / 2)
+    return 180 - np.degrees(np.arctan(wc / p1) + np.arctan(wc / p2)), wc / (2 * np.pi)
+
+
+@pytest.mark.parametrize("a0, f1, f2, margin", [(1000, 1e3, 0.7e6, 44.9), (1000, 1e3, 1.5e6, 60.1),
+                                                (1000, 1e3, 4e6, 76.4)])
+def test_phase_margin_two_pole(a0, f1, f2, margin):
+    p1, p2 = 2 * np.pi * f1, 2 * np.pi * f2
+    freq = np.logspace(0, 9, 9 * 20 + 1)
+    s = 2j * np.pi * freq
+    result = phase_margin(freq, a0 / ((1 + s / p1) * (1 + s / p2)))
+    exact, unity = two_pole_margin(a0, p1, p2)
+    assert exact == pytest.approx(margin, abs=0.1)
+    assert result.pm_deg == pytest.approx(exact, abs=0.2)
+    assert result.unity_hz == pytest.approx(unity, rel=2e-3)
+    assert result.dc_sign == 1
+
+
+def test_phase_margin_positive_feedback_sign():
+    freq = np.logspace(0, 9, 181)
+    s = 2j * np.pi * freq
+    result = phase_margin(freq, -1000 / ((1 + s / 6283) * (1 + s / 1e7)))
+    assert result.dc_sign == -1
+
+
+def test_phase_margin_first_crossing():
+    # |T| dips below 1, recovers through a zero, then falls again
+    freq = np.logspace(0, 9, 451)
+    s = 2j * np.pi * freq
+    ratio = 10 * (1 + s / 1e4) ** 2 / ((1 + s / 1e2) * (1 + s / 1e6) ** 3)
+    magnitude = np.abs(ratio)
+    assert np.count_nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1)) == 2
+    first = phase_margin(freq, ratio)
+    assert first.unity_hz == pytest.approx(1e3 / (2 * np.pi), rel=0.01)
+
+
+def test_phase_margin_from_spice(tmp_path):
+    deck = CASES / "two_pole_loop.sp"
+    values = dict(re.findall(r"(\w+)=([\w.]+)", re.search(r"^\.param (.*)$", deck.read_text(), re.M)[1]))
+    number = lambda word: float(word.replace("k", "e3").replace("n", "e-9").replace("p", "e-12"))
+    a0 = number(values["a0"])
+    p1 = 1 / (number(values["r1"]) * number(values["c1"]))
+    p2 = 1 / (number(values["r2"]) * number(values["c2"]))
+    ngspice(deck, tmp_path)
+    data = read_wrdata(tmp_path / "two_pole_loop.txt", ["v(ret)", "v(test)"])
+    result = phase_margin(data["frequency"], return_ratio(data["v(ret)"], data["v(test)"]))
+    exact, unity = two_pole_margin(a0, p1, p2)
+    assert result.pm_deg == pytest.approx(exact, abs=0.2)
+    assert result.unity_hz == pytest.approx(unity, rel=2e-3)
+    assert result.dc_sign == 1
+
+
+def test_phase_margin_failures():
+    freq = np.logspace(0, 6, 61)
+    s = 2j * np.pi * freq
+    with pytest.raises(MeasureError, match="never falls"):
+        phase_margin(freq[:41], 1000 / (1 + s[:41] / 1e3))
+    with pytest.raises(MeasureError, match="lowest frequency"):
+        phase_margin(freq, 0.5 / (1 + s / 1e3))
+    with pytest.raises(MeasureError):
+        phase_margin(freq[:-1], 1000 / (1 + s / 1e3))
+    with pytest.raises(MeasureError):
+        phase_margin(freq, np.where(freq > 1e3, np.nan, 1000 / (1 + s / 1e3)))
+    with pytest.raises(MeasureError):
+        phase_margin(freq[::-1], 1000 / (1 + s / 1e3))
+
+
+# SETTLE
+
+def settling_waveform(taus, edges=(100e-9, 200e-9), levels=(0.5, -0.5), start=-0.5, stop=400e-9):
+    time = np.linspace(0, stop, 40001)
+    value = np.full_like(time, start)
+    previous = start
+    for edge, tau, level in zip(edges, taus, levels):
+        late = time >= edge
+        value[late] = level + (previous - level) * np.exp(-(time[late] - edge) / tau)
+        previous = level
+    return time, value
+
+
+def test_settling_error_known():
+    time, value = settling_waveform((6e-9, 5e-9))
+    expected = 200 * np.exp(-40 / 6) / (1 - 2 * np.exp(-90 / 6))
+    assert settling_error_pct(time, value, 100e-9, 190e-9) == pytest.approx(expected, rel=1e-3)
+    assert settling_error_pct(time, value, 200e-9, 390e-9) == pytest.approx(200 * np.exp(-8), rel=1e-3)
+    assert settling_error_pct(time, value, 100e-9, 190e-9, delay=30e-9) > 3 * expected
+
+
+def test_worst_settling_both_orders():
+    edges, finals = [100e-9, 200e-9], [190e-9, 390e-9]
+    time, value = settling_waveform((6e-9, 5e-9))
+    worst = worst_settling(time, value, edges, finals)
+    assert worst.index == 0 and worst.edge == 100e-9
+    assert worst.error_pct == pytest.approx(200 * np.exp(-40 / 6), rel=1e-3)
+    time, value = settling_waveform((5e-9, 6e-9))
+    worst = worst_settling(time, value, edges, finals)
+    assert worst.index == 1 and worst.edge == 200e-9
+    assert worst.error_pct == pytest.approx(200 * np.exp(-40 / 6), rel=1e-3)
+
+
+def test_settling_failures():
+    time, value = settling_waveform((6e-9, 5e-9))
+    with pytest.raises(MeasureError):
+        settling_error_pct(time, value, 100e-9, 130e-9)
+    with pytest.raises(MeasureError, match="outside"):
+        settling_error_pct(time, value, 100e-9, 500e-9)
+    with pytest.raises(MeasureError):
+        settling_error_pct(time, np.zeros_like(time), 100e-9, 190e-9)
+    with pytest.raises(MeasureError):
+        worst_settling(time, value, [100e-9, 200e-9], [190e-9])
+    with pytest.raises(MeasureError):
+        settling_error_pct(time, np.where(time > 1e-7, np.nan, value), 100e-9, 190e-9)
+
+
+def wake_waveform(ready_at):
+    time = np.linspace(0, 600e-9, 60001)
+    ready = np.clip((time - ready_at) / 0.2e-9, 0, 1) * 1.2
+    diff = 0.3 * (1 - np.exp(-time / 20e-9))
+    return time, ready, diff
+
+
+EDGES = np.arange(1, 6) * 100e-9
+
+
+def test_ready_sample_known():
+    time, ready, diff = wake_waveform(300.5e-9)
+    result = ready_sample(time, ready, diff, EDGES, 0.3, 1.2)
+    assert result.index == 2 and result.edge == pytest.approx(300e-9) and result.sample_time == pytest.approx(340e-9)
+    assert result.error_pct == pytest.approx(100 * np.exp(-17), rel=1e-3)
+
+
+def test_ready_sample_late_ready_moves_edge():
+    time, ready, diff = wake_waveform(345e-9)
+    result = ready_sample(time, ready, diff, EDGES, 0.3, 1.2)
+    assert result.index == 3 and result.sample_time == pytest.approx(440e-9)
+    assert result.error_pct == pytest.approx(100 * np.exp(-22), rel=1e-3)
+
+
+def test_ready_sample_failures():
+    time, ready, diff = wake_waveform(300.5e-9)
+    with pytest.raises(MeasureError, match="never rises"):
+        ready_sample(time, np.zeros_like(time), diff, EDGES, 0.3, 1.2)
+    with pytest.raises(MeasureError, match="start"):
+        ready_sample(time, np.full_like(time, 1.2), diff, EDGES, 0.3, 1.2)
+    with pytest.raises(MeasureError, match="after the last"):
+        ready_sample(time, ready, diff, EDGES[:2], 0.3, 1.2)
+    with pytest.raises(MeasureError):
+        ready_sample(time, ready, diff, EDGES, 0.0, 1.2)
+
+
+# NOISE
+
+def test_integrated_rms_white():
+    freq = np.logspace(0, 9, 451)
+    assert integrated_rms(freq, np.full(freq.size, 10e-9)) == pytest.approx(10e-9 * np.sqrt(1e9 - 1), rel=1e-9)
+
+
+def test_integrated_rms_ktc():
+    k, temperature, resistance, capacitance = 1.380649e-23, 358.15, 1e3, 1e-12
+    freq = np.logspace(0, 14, 14 * 50 + 1)
+    density = np.sqrt(4 * k * temperature * resistance) / np.abs(1 + 2j * np.pi * freq * resistance * capacitance)
+    assert integrated_rms(freq, density) == pytest.approx(np.sqrt(k * temperature / capacitance), rel=1e-3)
+    pole = 1 / (2 * np.pi * resistance * capacitance)
+    partial = np.sqrt(4 * k * temperature * resistance * pole * (np.arctan(1e9 / pole) - np.arctan(1 / pole)))
+    assert integrated_rms(freq, density, upper=1e9) == pytest.approx(partial, rel=1e-3)
+
+
+def test_integrated_rms_failures():
+    freq = np.logspace(0, 9, 10)
+    with pytest.raises(MeasureError):
+        integrated_rms(freq, np.full(9, 1e-9))
+    with pytest.raises(MeasureError):
+        integrated_rms(freq, np.where(freq > 1e5, np.nan, 1e-9))
+    with pytest.raises(MeasureError):
+        integrated_rms(freq, np.full(10, -1e-9))
+    with pytest.raises(MeasureError):
+        integrated_rms(freq[::-1], np.full(10, 1e-9))
+    with pytest.raises(MeasureError):
+        integrated_rms(freq, np.full(10, 1e-9), upper=1e10)
+
+
+def test_root_sum_square():
+    assert root_sum_square(73e-6, 85e-6, 125e-6, 25e-6) == pytest.approx(170.0e-6, rel=5e-3)
+    assert root_sum_square(3.0, 4.0) == 5.0
+    with pytest.raises(MeasureError):
+        root_sum_square(3.0, -4.0)
+    with pytest.raises(MeasureError):
+        root_sum_square(3.0, float("nan"))
+
+
+# DEVICE TABLE
+
+def device_table():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("device_table", ROOT / "scripts" / "device_table.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_device_threshold_known():
+    table = device_table()
+    vgs = np.arange(0, 1.501, 1e-3)
+    # 80 mV a decade, 1 uA at 0.5 V, 1 mA at most
+    current = np.minimum(1e-6 * 10 ** ((vgs - 0.5) / 0.08), 1e-3)
+    assert table.threshold(vgs, current, 1e-7) == pytest.approx(0.42, abs=1e-9)
+    assert table.threshold(-vgs, -current, 1e-5) == pytest.approx(0.58, abs=1e-9)
+    with pytest.raises(table.TableError):
+        table.threshold(vgs, current, 2e-3)
+    with pytest.raises(table.TableError):
+        table.threshold(vgs, current, 1e-13)
+
+
+def test_device_table_fails_without_models(tmp_path):
+    init = tmp_path / "spiceinit"
+    init.write_text("set num_threads=1\n")
+    run = subprocess.run([sys.executable, str(ROOT / "scripts" / "device_table.py"), "--spiceinit", str(init),
+                          "--output", str(tmp_path / "devices.rst"), "--jobs", "1"],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 1 and "ngspice failed" in run.stderr
+    assert not (tmp_path / "devices.rst").exists()
+
+
+# STRESS
+
+from measure.stress import largest_voltage
+
+
+def test_largest_voltage_finds_the_pair_and_the_peak():
+    time = np.linspace(0, 1, 11)
+    nets = {"a": 0.5 + 0 * time, "g": 0.5 + 1.2 * time, "s": 0 * time, "d": 0.1 * time}
+    volts, device, pair = largest_voltage(nets, {"MA": ("d", "g", "s", "vss")})
+    assert volts == pytest.approx(1.7)
+    assert device == "MA" and pair == ("g", "s")
+
+
+def test_largest_voltage_picks_the_worst_in_either_order():
+    ramp = np.linspace(0, 1, 5)
+    nets = {"x": 1.4 * ramp, "y": 0.3 * ramp, "z": 0 * ramp}
+    first = largest_voltage(nets, {"M1": ("x", "z"), "M2": ("y", "z")})
+    second = largest_voltage(nets, {"M2": ("y", "z"), "M1": ("x", "z")})
+    assert first[0] == second[0] == pytest.approx(1.4)
+    assert first[1] == second[1] == "M1"
+
+
+def test_largest_voltage_fails_on_a_missing_net():
+    with pytest.raises(MeasureError):
+        largest_voltage({"x": np.ones(3)}, {"M1": ("x", "gate")})
+
+
+def test_largest_voltage_fails_on_nan():
+    with pytest.raises(MeasureError):
+        largest_voltage({"x": np.array([0.0, np.nan]), "y": np.zeros(2)}, {"M1": ("x", "y")})
