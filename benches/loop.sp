@@ -40,7 +40,7 @@ xinputn inn botn ph1 ph1_b low low vdd 0 bootswitch
 xflipp outp botp ph2 ph2_b low low vdd 0 bootswitch
 xflipn outn botn ph2 ph2_b low low vdd 0 bootswitch
 xsampler vdd 0 topp topn botp botn outp outn vcmin vcm ph1 ph1_b ph1e reset reset_b sampler
-xota vdd 0 testn testp outp outn testctrl bp bp7 bn low ph1 ph1_b ota_core
+xota vdd 0 testn testp outp outn testctrl bp bp7 bn low ph1 ph1_b reset reset_b ota_core
 xcmfb vdd 0 outp outn ctrlreturn vcm vctrl ph1 ph1_b ph2 ph2_b reset reset_b low high cmfb
 xloadp outp 0 load
 xloadn outn 0 load
@@ -59,8 +59,9 @@ ctail tail 0 1e9
 
 * DIFFERENTIAL TEST AT THE OTA INPUTS
 vdmtest dmtest 0 dc 0 ac 1
-btestn testn 0 v=v(vcmin)-v(difference)/2+v(dmtest)/2
-btestp testp 0 v=v(vcmin)+v(difference)/2-v(dmtest)/2
+vshift shift 0 0
+btestn testn 0 v=v(vcmin)+v(shift)-v(difference)/2+v(dmtest)/2
+btestp testp 0 v=v(vcmin)+v(shift)+v(difference)/2-v(dmtest)/2
 
 * TOP-PLATE TERMINATION
 xreplicap tail topp tail tail sg13_lv_pmos w=60u l=0.5u ng=12 as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05
@@ -124,7 +125,7 @@ alterparam boost=$boost_value
 alterparam part=2
 reset
 
-save all @n.xflipp.xm1.nsg13_lv_nmos[gds] @n.xota.xm1.nsg13_lv_pmos[vds] @n.xota.xm1.nsg13_lv_pmos[vdss]
+save all @n.xflipp.xm1.nsg13_lv_nmos[gds] @n.xota.xm1.nsg13_lv_pmos[vds] @n.xota.xm1.nsg13_lv_pmos[vdss] @n.xota.xm5.nsg13_lv_pmos[vds] @n.xota.xm5.nsg13_lv_pmos[vdss]
 op
 let vg_v = v(xota.g)
 let ron_op_ohm = 1/@n.xflipp.xm1.nsg13_lv_nmos[gds]
@@ -151,5 +152,25 @@ alter vcmtest acmag=1
 ac dec 20 10k 10g
 let cm = -v(ctrlreturn)/v(testctrl)
 wrdata loop_cm.txt cm
+
+* INPUT COMMON MODE AT VCM +- 30 MV
+* The hold-phase input common mode moves by beta times the input's, about 28 mV either way.
+* Each sweep starts from the hold operating point and steps out, so that it converges by continuation.
+dc vshift 0 -0.028 -0.007
+let pair_vds = abs(@n.xota.xm1.nsg13_lv_pmos[vds])
+let pair_vdsat = abs(@n.xota.xm1.nsg13_lv_pmos[vdss])
+let tail_vds = abs(@n.xota.xm5.nsg13_lv_pmos[vds])
+let tail_vdsat = abs(@n.xota.xm5.nsg13_lv_pmos[vdss])
+let pair_headroom_low_v = pair_vds[4]-pair_vdsat[4]
+let tail_headroom_low_v = tail_vds[4]-tail_vdsat[4]
+print pair_headroom_low_v tail_headroom_low_v
+dc vshift 0 0.028 0.007
+let pair_vds = abs(@n.xota.xm1.nsg13_lv_pmos[vds])
+let pair_vdsat = abs(@n.xota.xm1.nsg13_lv_pmos[vdss])
+let tail_vds = abs(@n.xota.xm5.nsg13_lv_pmos[vds])
+let tail_vdsat = abs(@n.xota.xm5.nsg13_lv_pmos[vdss])
+let pair_headroom_high_v = pair_vds[4]-pair_vdsat[4]
+let tail_headroom_high_v = tail_vds[4]-tail_vdsat[4]
+print pair_headroom_high_v tail_headroom_high_v
 .endc
 .end

@@ -7,6 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.spectrum import falling_edges, held_samples, sfdr_db
 from measure.waveform import sample_at
 from measure.wrdata import read_wrdata
+from stress_post import largest_device_voltage
 
 RECORD = 64
 TONE_BIN = 31
@@ -25,6 +26,9 @@ def main():
     samples = held_samples(time, data["v(outp)"] - data["v(outn)"], record, DELAY)
     print(f"record_first_edge_ns = {record[0] * 1e9:.6g}")
     print(f"amplitude_v = {(samples.max() - samples.min()) / 2:.5g}")
+    volts, device, pair = largest_device_voltage(Path(os.environ["SIGNOFF_DIR"]) / "stress.txt")
+    print(f"largest device voltage {volts:.4g} V on {device} {pair}")
+    print(f"device_max_v = {volts:.5g}")
     print(f"sfdr_db = {sfdr_db(samples, TONE_BIN):.5g}")
 
 

@@ -10,10 +10,12 @@ from measure.settle import ready_sample
 from measure.spectrum import falling_edges
 from measure.waveform import crossings, sample_at
 from measure.wrdata import read_wrdata
+from stress_post import largest_device_voltage
 
 RELEASES = ["1n", "51n", "49n"]
 DELAY = 40e-9
 STEADY_AFTER = 2
+LATE = 20e-9
 
 
 def one_release(path, vdd):
@@ -38,22 +40,37 @@ def one_release(path, vdd):
     run = crossings(time, data["v(xdut.run)"], vdd / 2, "rising")
     if run.size == 0:
         raise SystemExit(f"{path.name}: run never rises")
+    source, first_stage = data["v(xdut.xcore.xota.s)"], data["v(xdut.xcore.xota.n1p)"]
     ramp = (time >= release) & (time <= run[0])
+    settled = float(sample_at(time, source, [run[0]], "S")[0])
+    # Tracking is judged once S is within 10% of its value at run, when Rc's overdrive exists.
+    risen = crossings(time[ramp], source[ramp], 0.9 * settled, "rising")
+    if risen.size == 0:
+        raise SystemExit(f"{path.name}: S never rises to 90% of {settled:.4g} V before run")
+    tracked = (time >= risen[0]) & (time <= run[0])
     before_hold = (time >= release) & (time <= first.edge)
-    tracking = np.abs(data["v(xdut.xcore.xota.s)"] - data["v(xdut.xcore.xota.n1p)"])[ramp].max()
+    tracking = np.abs(source - first_stage)[tracked].max()
+    late = (time >= risen[0] + LATE) & (time <= run[0])
+    tracking_late = np.abs(source - first_stage)[late].max() if late.any() else np.nan
     excursion = np.maximum(np.abs(data["v(outp)"] - data["v(vcm)"]), np.abs(data["v(outn)"] - data["v(vcm)"]))[before_hold].max()
-    return first.sample_time - release, first.error_pct, tracking, excursion, data["v(xdut.xcore.xota.g)"][time > run[0]].min()
+    return (first.sample_time - release, first.error_pct, tracking, excursion,
+            data["v(xdut.xcore.xota.g)"][time > run[0]].min(), tracking_late)
 
 
 def main():
     folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
     results = {moment: one_release(folder / f"wake_{moment}", vdd) for moment in RELEASES}
-    for moment, (ready, error, tracking, excursion, gate) in results.items():
+    for moment, (ready, error, tracking, excursion, gate, late) in results.items():
         print(f"release at {moment}: ready after {ready * 1e9:.4g} ns, error {error:.4g} %, "
-              f"|V(S) - V(n1)| up to {tracking * 1e3:.4g} mV, outputs within {excursion * 1e3:.4g} mV of vcm, V(G) at least {gate:.4g} V")
+              f"|V(S) - V(n1)| after S is up at most {tracking * 1e3:.4g} mV and {late * 1e3:.4g} mV from 20 ns later, "
+              f"outputs within {excursion * 1e3:.4g} mV of vcm, V(G) at least {gate:.4g} V")
     print(f"ready_ns = {max(result[0] for result in results.values()) * 1e9:.5g}")
     print(f"ready_error_pct = {max(result[1] for result in results.values()):.5g}")
     print(f"ramp_tracking_mv = {max(result[2] for result in results.values()) * 1e3:.5g}")
+    print(f"ramp_tracking_late_mv = {max(result[5] for result in results.values()) * 1e3:.5g}")
+    stress = max(largest_device_voltage(folder / f"stress_{moment}") for moment in RELEASES)
+    print(f"largest device voltage {stress[0]:.4g} V on {stress[1]} {stress[2]}")
+    print(f"device_max_v = {stress[0]:.5g}")
     print(f"ramp_excursion_mv = {max(result[3] for result in results.values()) * 1e3:.5g}")
 
 

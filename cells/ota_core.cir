@@ -1,5 +1,5 @@
-.subckt ota_core vdd vss inp inn outp outn ctrl bp bp7 bn pd ph1 ph1_b
-*! in inp inn ctrl bp bp7 bn pd ph1 ph1_b
+.subckt ota_core vdd vss inp inn outp outn ctrl bp bp7 bn pd ph1 ph1_b reset reset_b
+*! in inp inn ctrl bp bp7 bn pd ph1 ph1_b reset reset_b
 *! out outp outn
 * INPUT PAIR
 M5 tail bp vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24 ; tail 120 uA, low Vdsat for the input window
@@ -16,6 +16,8 @@ C1 n1p vss cparasitic c=15f ; wire to M6 and Rc
 C2 n1n vss cparasitic c=15f ; wire to M6 and Rc
 M21 n1p ph1 n1n vss sg13_lv_nmos w=2u l=0.5u ng=1 ; clears the first-stage difference in track
 M22 n1p ph1_b n1n vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; parallel PMOS for mid-supply
+M23 n1p reset n1n vss sg13_lv_nmos w=2u l=0.5u ng=1 ; clears it in the reset configuration too
+M24 n1p reset_b n1n vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; parallel PMOS
 * SECOND STAGE
 M6 outp n1p vss vss sg13_lv_nmos w=20u l=0.2u ng=10 ; gm6 near 3.4 mS at 300 uA, L for ro
 M8 outn n1n vss vss sg13_lv_nmos w=20u l=0.2u ng=10 ; matched to M6

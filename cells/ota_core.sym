@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 180 {}
-T {@symname} -90 185 0 0 0.3 0.3 {}
+B 4 -100 -20 100 220 {}
+T {@symname} -90 225 0 0 0.3 0.3 {}
 T {@name} -90 -40 0 0 0.3 0.3 {}
 B 5 117.5 -2.5 122.5 2.5 {name=vdd dir=inout}
 L 4 120 0 100 0 {}
@@ -49,3 +49,9 @@ T {ph1} -95 134 0 0 0.2 0.2 {}
 B 5 -122.5 157.5 -117.5 162.5 {name=ph1_b dir=in}
 L 4 -120 160 -100 160 {}
 T {ph1_b} -95 154 0 0 0.2 0.2 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=reset dir=in}
+L 4 -120 180 -100 180 {}
+T {reset} -95 174 0 0 0.2 0.2 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=reset_b dir=in}
+L 4 -120 200 -100 200 {}
+T {reset_b} -95 194 0 0 0.2 0.2 {}

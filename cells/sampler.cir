@@ -15,8 +15,8 @@ M4 topn reset vcmin vss sg13_lv_nmos w=1u l=0.13u ng=1 ; matched to M3
 * OUTPUT RESET
 M5 outp ph1 outn vss sg13_lv_nmos w=4u l=0.3u ng=2 ; shorts the outputs in track
 M6 outp ph1_b outn vdd sg13_lv_pmos w=8u l=0.3u ng=2 ; parallel PMOS for mid-supply
-M7 outp reset vcm vss sg13_lv_nmos w=2u l=0.3u ng=1 ; holds outp at vcm until the first ph1
-M8 outp reset_b vcm vdd sg13_lv_pmos w=4u l=0.3u ng=1 ; parallel PMOS
-M9 outn reset vcm vss sg13_lv_nmos w=2u l=0.3u ng=1 ; holds outn at vcm until the first ph1
-M10 outn reset_b vcm vdd sg13_lv_pmos w=4u l=0.3u ng=1 ; parallel PMOS
+M7 outp reset vcm vss sg13_lv_nmos w=4u l=0.3u ng=2 ; holds outp at vcm against the ramping OTA
+M8 outp reset_b vcm vdd sg13_lv_pmos w=8u l=0.3u ng=2 ; parallel PMOS
+M9 outn reset vcm vss sg13_lv_nmos w=4u l=0.3u ng=2 ; matched to M7
+M10 outn reset_b vcm vdd sg13_lv_pmos w=8u l=0.3u ng=2 ; matched to M8
 .ends
