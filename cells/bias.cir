@@ -8,7 +8,7 @@ M3 bn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; pulls bn to vss in power-down
 C1 bn vss cparasitic c=30f ; bn runs to every sink
 * PMOS MIRROR
 M4 bp bn vss vss sg13_lv_nmos w=8u l=1u ng=4 ; 20 uA sink
-M5 bp bp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; diode, four 5 uA mirror units
+M5 bp bp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ; diode, eight 2.5 uA mirror units
 M6 bp pd_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; pulls bp to vdd in power-down
 C2 bp vss cparasitic c=30f ; bp runs to the OTA
 * SECOND-STAGE LOAD REPLICA
@@ -20,8 +20,8 @@ M10 vctrl bn vss vss sg13_lv_nmos w=10u l=1u ng=5 ; 25 uA sink
 M11 vctrl vctrl vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ; one finger of the CMFB-driven load
 M12 vctrl pd_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; pulls vctrl to vdd in power-down
 * INPUT COMMON MODE
-M13 vtop pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; opens the divider in power-down
-R1 vtop vcmin rhigh w=0.5u l=63u ; upper leg, 0.30 vdd at vcmin
-R2 vcmin vss rhigh w=0.5u l=27u ; lower leg
+M13 vtop pd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; opens the divider in power-down, small drop
+R1 vtop vcmin rppd w=0.5u l=19u ; upper leg, 0.30 vdd at vcmin, 14 kOhm in all
+R2 vcmin vss rppd w=0.5u l=8.3u ; lower leg, settles 5 pF of sampling caps in 15 ns
 C3 vcmin vss cap_cmim w=25.8u l=25.8u ; 1 pF against top-plate kickback
 .ends

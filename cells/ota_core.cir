@@ -2,7 +2,7 @@
 *! in inp inn ctrl bp bp7 bn pd ph1 ph1_b reset reset_b
 *! out outp outn
 * INPUT PAIR
-M5 tail bp vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24 ; tail 120 uA, low Vdsat for the input window
+M5 tail bp vdd vdd sg13_lv_pmos w=192u l=0.5u ng=48 ; tail 120 uA, low Vdsat for the input window
 M1 n1p inp tail tail sg13_lv_pmos w=60u l=0.5u ng=12 ; moderate inversion for gm1, long for ro
 M2 n1n inn tail tail sg13_lv_pmos w=60u l=0.5u ng=12 ; matched to M1
 * FIRST-STAGE LOADS
@@ -37,7 +37,7 @@ C6 zn outn cap_cmim w=40.8u l=40.8u ; matched to C5
 C7 zp vss cparasitic c=5f ; Rc to Cc wire
 C8 zn vss cparasitic c=5f ; Rc to Cc wire
 * RC REPLICA
-M14 s bp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ; 40 uA, feeds M15 and Mrcr
+M14 s bp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 ; 40 uA, feeds M15 and Mrcr
 M15 s s vss vss sg13_lv_nmos w=2u l=0.2u ng=1 ; M6r, one finger of M6 at 30 uA
 M16 g g s s sg13_lv_pmos w=20u l=0.3u ng=4 ; Mrcr, Vsg of Rc at Ir 10 uA
 M17 g bn vss vss sg13_lv_nmos w=4u l=1u ng=2 ; Ir sink, 10 uA from the bias mirror

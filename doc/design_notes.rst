@@ -1,0 +1,84 @@
+Design notes
+============
+
+Each design failure met while building GENSA, with its cause and its fix. Figures name the bench and
+corner that showed them. All are schematic runs.
+
+OTA gain too low for the sample row
+-----------------------------------
+
+- Seen: the first OTA, with every device near minimum length, had an open-loop gain of 46 dB (about 200)
+  in a DC test of ota_core at typical. The held samples would have been 0.55 % short.
+- Cause: sg13_lv devices have a low intrinsic gain. NMOS gm/gds is 17 at L = 0.13 um and only 24 at
+  0.4 um, PMOS about 40 at 0.5 um.
+- Fix: the input pair went to L = 0.5 um and the loads and second stage to 0.2 um. A small cross-coupled
+  NMOS pair (M19, M20) cancels about 60 % of the first stage's output conductance. Its size was chosen
+  by sweeping it at all five corners: at 0.3 um width the gain at fast_cold came within a few dB of the
+  point where the first stage regenerates, at 0.25 um it stays 66 dB there and 52 dB at slow_hot.
+
+Input pair in triode at slow_hot
+--------------------------------
+
+- Seen: at slow_hot the input pair had Vds - Vdsat of 0 mV and the gain fell to 45 dB.
+- Cause: vcm_in at 0.27 vdd sat at the bottom of the input window, and the tail source took 0.21 V of
+  Vdsat at the top.
+- Fix: vcm_in at 0.30 vdd, the tail source and its mirror doubled in width, the first-stage loads at
+  0.2 um, which lowers n1 by 60 mV. The loop bench now prints the pair and tail headroom with the input
+  common mode 30 mV either side of vcm. The smallest is 52 mV (pair, slow_hot).
+
+Memory from one sample to the next
+----------------------------------
+
+- Seen: in the sample bench at typical the zero level was held at -1.16 mV and the outputs were 46 to
+  200 mV apart during track, although they were shorted.
+- Cause: with the outputs shorted the first stage runs open loop. Its difference decays only with
+  Rout1 Cc, about 40 ns, so each hold started from the previous sample's state.
+- Fix: M21 and M22 short n1p to n1n during ph1, and M23 and M24 in the reset configuration. The zero
+  level now holds at -7 uV.
+
+Hold noise above the limit
+--------------------------
+
+- Seen: 225 uV at typical, 85 C, against 200 uV (noise bench).
+- Cause: half of the hold noise lies between 100 MHz and 1 GHz, above the loop crossover, where the
+  output noise of M6, M7, M10 and Rc is limited only by the output pole.
+- Fix: Cc from 1.5 to 2.5 pF, which gave 210 uV, then 0.8 pF more on each output (C9, C10), which lowers
+  the output pole. The total is 190 uV. Settling at 40 ns stays below 0.01 %.
+
+Bootstrapped switch
+-------------------
+
+- The first cut never closed: the turn-on device's source sat on a bottom plate that another device
+  lifted early, so the PMOS pull-up won and the boost was -0.66 V. The cell was redrawn without it.
+- Bottom plate dipped to -0.34 V at turn-on, putting 1.54 V on M6. M8 now holds the bottom plate for
+  one gate delay after close.
+- The cascode saw 1.56 V drain to source at turn-off while it dragged Cb down. M9 is three times M10,
+  and M4 turns off first.
+- Power-down leakage was 43 nA a switch, from a delay cell and a long-channel NMOS. Now 24 nA.
+- Open: four devices (M1, M2, M7, M9) have their bulk off vss, so the layout needs an isolated p-well.
+
+Sequencer synthesis
+-------------------
+
+- Yosys's flop mapping put an inverter in front of every falling-edge flop and every reset, eight in all.
+  An opt pass before abc merges them to two.
+- check -assert failed on nets with no driver, since Yosys did not know the kit cells' pin directions
+  until the Liberty file was read with read_liberty -lib.
+
+Clock generator
+---------------
+
+- ph1e to ph1 skew was 0.17 ns with one delay cell, and the delay also held back ph1 rising. A longer
+  delay cell plus an AND gate now delays only the fall of ph1: 0.31 ns skew at typical.
+
+Benches
+-------
+
+- A 1 nS bias conductance on the floating nodes of the loop and noise benches lost against leakage, and
+  the flip-around gate sat at 1.40 V instead of 1.60 V. It is 1 uS now, behind a DC-only filter.
+- The loop bench's operating point stalled at fast_hot on nodes held only by subthreshold leakage.
+  A 1 TOhm shunt on every node settles them.
+- Operating points at shifted input common mode failed to converge from scratch, so the loop bench
+  reaches them by a DC sweep from the hold operating point.
+- The hold operating point of the noise bench does not converge at typical and 27 C. The noise row is at
+  85 C, where it converges, and this case is left open.
