@@ -4,7 +4,7 @@ XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory'
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists schematics logic devices test clean
+.PHONY: all netlists schematics logic devices plots test clean
 
 all: netlists logic
 
@@ -32,6 +32,12 @@ build/wake_sequencer.spice: rtl/wake_sequencer.sv synth/wake_sequencer.tcl synth
 # DEVICE TABLE
 devices:
 	$(PYTHON) scripts/device_table.py --output doc/devices.rst
+
+# PLOTS
+plots: netlists logic
+	signoff sim signoff/gensa.toml wake --corner typical
+	$(PYTHON) scripts/plot_wake.py build/signoff/gensa.sim.wake/spec/wake/typical/wake_51n doc/wake_ramp.png \
+	  --title "wake bench, typical, pd released at 51 ns, schematic (make plots)"
 
 # TESTS
 test: netlists logic

@@ -6,6 +6,7 @@ xdiode gate gate vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xout iref gate vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 iset gate 0 10u
 xfilter gate vdd cap_cmim w=25.8u l=25.8u
+xpin iref vdd cap_cmim w=25.8u l=25.8u
 .ends reference
 
 * OUTPUT LOAD

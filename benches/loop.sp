@@ -105,6 +105,7 @@ ctopnfilter topndc 0 1e9
 .option rshunt=1e12
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(ctrlreturn)={vdd/2} v(testctrl)={vdd/2} v(common)={vdd/2}
 .nodeset v(xflipp.gate)={vdd/2+boost} v(xflipn.gate)={vdd/2+boost} v(xflipp.top)={vdd/2+boost} v(xflipn.top)={vdd/2+boost}
+.nodeset v(xota.n1p)=0.55 v(xota.n1n)=0.55 v(xota.cm1)=0.55 v(xota.zp)=0.55 v(xota.zn)=0.55 v(xota.s)=0.55 v(xota.g)=0.14 v(xota.tail)={0.68*vdd}
 
 .endif
 

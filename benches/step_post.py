@@ -18,7 +18,7 @@ DELAY = 40e-9
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    names = ["v(outp)", "v(outn)", "v(clk)", "v(ready)", "v(xdut.xcore.xota.n1p)", "v(xdut.xcore.xota.zp)",
+    names = ["v(outp)", "v(outn)", "v(vcm)", "v(clk)", "v(ready)", "v(xdut.xcore.xota.n1p)", "v(xdut.xcore.xota.zp)",
              "v(xdut.xcore.xota.n1n)", "v(xdut.xcore.xota.zn)"]
     data = read_wrdata(folder / "step.txt", names)
     time = data["time"]
@@ -30,6 +30,8 @@ def main():
         raise SystemExit(f"the last hold lasts {(time[-1] - last) * 1e9:.4g} ns, not the stretched 400 ns")
     diff = data["v(outp)"] - data["v(outn)"]
     print(f"settle_pct = {settling_error_pct(time, diff, last, time[-1], DELAY):.5g}")
+    common = (data["v(outp)"] + data["v(outn)"]) / 2 - data["v(vcm)"]
+    print(f"output_cm_error_mv = {np.interp(last + DELAY, time, common) * 1e3:.4g}")
 
     # SLEWING OF THE LAST STEP
     window = (time >= last) & (time <= last + DELAY)

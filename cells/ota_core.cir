@@ -14,8 +14,8 @@ R1 n1p cm1 rhigh w=0.5u l=60u ; common-mode sense, far above ro1
 R2 n1n cm1 rhigh w=0.5u l=60u ; matched to R1
 C1 n1p vss cparasitic c=15f ; wire to M6 and Rc
 C2 n1n vss cparasitic c=15f ; wire to M6 and Rc
-M21 n1p ph1 n1n vss sg13_lv_nmos w=2u l=0.5u ng=1 ; clears the first-stage difference in track
-M22 n1p ph1_b n1n vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; parallel PMOS for mid-supply
+M21 n1p ph1 n1n vss sg13_lv_nmos w=8u l=1u ng=4 ; clears the first-stage difference in track, long for a low threshold
+M22 n1p ph1_b n1n vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; parallel PMOS for mid-supply
 M23 n1p reset n1n vss sg13_lv_nmos w=2u l=0.5u ng=1 ; clears it in the reset configuration too
 M24 n1p reset_b n1n vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; parallel PMOS
 * SECOND STAGE

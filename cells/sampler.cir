@@ -18,10 +18,10 @@ M12 botp reset_b vcm vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; parallel PMOS
 M13 botn reset vcm vss sg13_lv_nmos w=4u l=1u ng=2 ; matched to M11
 M14 botn reset_b vcm vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; matched to M12
 * OUTPUT RESET
-M5 outp ph1 outn vss sg13_lv_nmos w=4u l=0.3u ng=2 ; shorts the outputs in track
-M6 outp ph1_b outn vdd sg13_lv_pmos w=8u l=0.3u ng=2 ; parallel PMOS for mid-supply
-M7 outp reset vcm vss sg13_lv_nmos w=4u l=0.3u ng=2 ; holds outp at vcm against the ramping OTA
-M8 outp reset_b vcm vdd sg13_lv_pmos w=8u l=0.3u ng=2 ; parallel PMOS
-M9 outn reset vcm vss sg13_lv_nmos w=4u l=0.3u ng=2 ; matched to M7
-M10 outn reset_b vcm vdd sg13_lv_pmos w=8u l=0.3u ng=2 ; matched to M8
+M5 outp ph1 outn vss sg13_lv_nmos w=16u l=1u ng=8 ; shorts the outputs in track, long for a low threshold
+M6 outp ph1_b outn vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; parallel PMOS for mid-supply
+M7 outp reset vcm vss sg13_lv_nmos w=16u l=1u ng=8 ; holds outp at vcm against the ramping OTA
+M8 outp reset_b vcm vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; parallel PMOS
+M9 outn reset vcm vss sg13_lv_nmos w=16u l=1u ng=8 ; matched to M7
+M10 outn reset_b vcm vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; matched to M8
 .ends
