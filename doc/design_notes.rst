@@ -45,6 +45,23 @@ Hold noise above the limit
 - Fix: Cc from 1.5 to 2.5 pF, which gave 210 uV, then 0.8 pF more on each output (C9, C10), which lowers
   the output pole. The total is 190 uV. Settling at 40 ns stays below 0.01 %.
 
+First ready sample short after wake-up
+--------------------------------------
+
+- Seen: in the wake bench the first held sample flagged ready was 0.5 mV short at slow_cold and
+  slow_hot (0.138 %), while the later samples agreed to 0.001 %.
+- Cause, first part: in the reset configuration the bottom plates floated. When reset ended, the 4 pF
+  of the two sampling capacitors kicked their charge into vcm_in, whose divider then took longer than
+  one track phase to recover.
+- Fix: bottom plates held at vcm in reset (sampler M11 to M14), and the vcm_in divider brought down to
+  14 kOhm with a 1 pF decap.
+- Cause, second part: the NMOS switches that short n1p to n1n and the outputs in track and reset sat at
+  mid-supply with a gate drive near threshold at the slow corners. The first stage kept part of its
+  difference from the ramp, which the Miller capacitors carried onto the top plates.
+- Fix: the NMOS of the n1 short in track (ota_core M21) and of the output shorts (sampler M5, M7, M9) are
+  four times wider and 1 um long, for a lower threshold, and their PMOS twice as wide. The error of the
+  first ready sample is now within the limit at every corner (see the README for the run).
+
 Bootstrapped switch
 -------------------
 
@@ -80,5 +97,12 @@ Benches
   A 1 TOhm shunt on every node settles them.
 - Operating points at shifted input common mode failed to converge from scratch, so the loop bench
   reaches them by a DC sweep from the hold operating point.
+- The sfdr bench stopped at "timestep too small" in one of six mismatch samples, on nodes held only by
+  off switches. A 1 TOhm shunt on every node (``rshunt`` in the sign-off options) let it finish.
+- With that shunt in every bench, the sfdr run at fast_cold and one mismatch sample at typical then
+  stopped the same way, 150 to 200 ns into the run, on the gate of the reference mirror. A time step
+  capped at 0.25 ns only moved the stop to 2.5 us. Without the shunt both finish, and so do the six
+  mismatch samples at typical after the switches were made stronger. The shunt is now only in the loop
+  bench, whose operating point needs it.
 - The hold operating point of the noise bench does not converge at typical and 27 C. The noise row is at
   85 C, where it converges, and this case is left open.

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before the first schematic by reviewers who had only the specification and the
 plan. A second review of the plan followed. This table keeps each finding, what we did about it, and the
 bench and figure that now cover it. Figures come from schematic runs of ``signoff run
-signoff/gensa.toml`` (run ``full-3``, the last run before this landing) unless the row names another.
+signoff/gensa.toml -j 8`` of 2026-12-25, on the circuit of this landing, unless the row names another.
 
 First review
 ------------
@@ -22,12 +22,12 @@ First review
      - An NMOS Rc with its bulk on vss needed a gate above vdd at fast_hot.
      - serious
      - PMOS pair, NMOS second stage, PMOS Rc and Mrcr each in an n-well on its own source.
-     - loop prints ``vg_v``: V(G) is 0.129 to 0.167 V above vss over the five corners. ``phase_margin`` met.
+     - loop prints ``vg_v``: V(G) is 0.131 to 0.170 V above vss over the five corners. ``phase_margin`` met.
    * - 2
      - Rc had to pass I_tail/2 while slewing and left triode.
      - serious
      - gm6 near 3.4 mS, Rc near 560 Ohm, Veff of Rc above I_tail Rc.
-     - step prints ``rc_vds_max_mv``, the largest Vds of Rc in the slewing window: 54 to 89 mV.
+     - step prints ``rc_vds_max_mv``, the largest Vds of Rc in the slewing window: 55 to 85 mV.
        ``settle`` met.
    * - 3
      - Noise above the loop crossover was left out of the budget.
@@ -40,7 +40,7 @@ First review
      - serious
      - PMOS pair, vcm_in at 0.30 vdd, wide tail source.
      - loop prints the pair's Vds - Vdsat with the input common mode 30 mV either side of vcm
-       (``pair_headroom_low_v``, ``pair_headroom_high_v``): at least 104 mV at slow_cold, 52 mV at
+       (``pair_headroom_low_v``, ``pair_headroom_high_v``): at least 105 mV at slow_cold, 52 mV at
        slow_hot. The loop bench holds this figure in place of the sample bench, since its operating
        point takes a second where a transient takes a minute.
    * - 5
@@ -53,8 +53,8 @@ First review
      - serious
      - Reset configuration until the first ph1: top plates at vcm_in, bottom plates and outputs at vcm,
        both OTA stages' differences cleared, CMFB sense at vctrl.
-     - wake prints ``ramp_excursion_mv`` (at most 265 mV, slow_cold) and ``ramp_tracking_mv``: S leads
-       n1 by up to 230 mV for about 3 ns while the bias starts, and by at most 52 mV from 20 ns later
+     - wake prints ``ramp_excursion_mv`` (at most 269 mV, typical) and ``ramp_tracking_mv``: S leads
+       n1 by up to 324 mV for about 3 ns while the bias starts, and by at most 58 mV from 20 ns later
        (``ramp_tracking_late_mv``).
    * - 7
      - A release just after a rising edge started with a stale ph2.
@@ -62,34 +62,34 @@ First review
      - Falling-edge synchroniser, precharge until the next rising edge, run on it, ready on the next
        hold edge.
      - wake releases pd just after each edge and 1 ns before a falling edge: ``ready_ns`` 339 ns.
-       ``wake_time`` met, ``wake_error`` met at typical and open at the slow corners.
+       ``wake_time`` met, ``wake_error`` met at every corner (at most 0.040 %, slow_hot).
    * - 8
      - A flip-around gate reached 2.64 V during wake-up.
      - serious
      - Outputs held in reset before any ph2, boost under 0.9 vdd, cascoded turn-off.
      - step, sfdr and wake print ``device_max_v`` over every device pair of the p-side input and
-       flip-around switches: at most 1.39 V at fast_cold, 1.38 V at fast_hot.
+       flip-around switches: at most 1.39 V at fast_cold and at fast_hot.
    * - 9
      - iref kept flowing in power-down, and G at vdd left one off device in a path.
      - serious
      - Series switch on iref, G pulled to vss.
      - pd feeds iref from a PMOS mirror on vdd and counts its current (``iref_na``, 4 nA).
-       ``pd_current`` met, 0.78 uA at fast_hot.
+       ``pd_current`` met, 0.84 uA at fast_hot.
    * - 10
      - The M6 replica ran at another drain voltage.
      - minor
      - M6r is a diode at Vgs6. The residue is inside the zero budget.
-     - ``phase_margin`` at every corner, 86 to 91 degrees.
+     - ``phase_margin`` at every corner, 86 to 92 degrees.
    * - 11
      - The slewing budget used I_tail/Cc.
      - minor
      - I_tail/(2 Cc) per side, slewing within 40 ns.
-     - step prints ``slewing_ns`` (time to 90 % of the step): 12 ns at typical, 21 ns at slow_cold.
+     - step prints ``slewing_ns`` (time to 90 % of the step): 12 ns at typical, 16 ns at slow_hot.
    * - 12
      - The CI budget left out the faults and the model.
      - minor
      - Faults aim at short benches, sfdr timed first.
-     - .ci/run prints its wall time. One sfdr run takes about 4 minutes at typical (see README).
+     - .ci/run prints its wall time. One sfdr run takes about 2.5 minutes at typical (see README).
 
 Second review
 -------------
@@ -135,8 +135,12 @@ Second review
      - A fifth of the loads is too little to control the output common mode.
      - serious
      - The CMFB drives half of the second-stage loads (M10, M11 equal to M7, M9).
-     - loop prints ``cm_dc_gain_db`` (8.7 to 10.4 dB). Output common mode and settling over mismatch at
-       slow_cold: see the run recorded below.
+     - loop prints ``cm_dc_gain_db`` (8.7 to 10.4 dB). step at slow_cold over four mismatch samples
+       (``signoff sim signoff/gensa.toml step --corner slow_cold --samples 4``, run of 2026-12-25):
+       ``output_cm_error_mv`` from -27 to +23 mV, settling error 0.007 to 0.048 %. Fixed as the case
+       asks. Without mismatch the output common mode at the settle point still sits 8 mV below vcm at
+       slow_cold, 49 mV at typical and 86 mV at fast_hot, since a common-mode loop gain near 3 corrects
+       little of a systematic load imbalance. This is listed as open.
 
 Headroom against the device table
 ---------------------------------
@@ -156,16 +160,16 @@ bench:
      - Measured, fast_hot
    * - V(G) above vss
      - at least 0.10 V
-     - 0.129 V
-     - 0.158 V
-     - 0.167 V
+     - 0.131 V
+     - 0.161 V
+     - 0.170 V
    * - Pair Vds - Vdsat, input common mode at vcm - 30 mV
      - not given
-     - 104 mV
+     - 105 mV
      - 52 mV
-     - 125 mV
+     - 129 mV
    * - Tail Vds - Vdsat, input common mode at vcm + 30 mV
      - not given
-     - 74 mV
-     - 73 mV
-     - 317 mV
+     - 89 mV
+     - 91 mV
+     - 334 mV

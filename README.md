@@ -25,24 +25,29 @@ compensation zero follows gm6 across corners and while the bias ramps up out of 
 ## Results
 
 Every figure below comes from the schematic (leaf cells as xschem netlists, with junction areas and
-estimated wire loads), in the sign-off run `signoff run signoff/gensa.toml` made for this landing
-(`build/signoff/gensa/spec/table.md` of run full-3 on this commit). No layout exists yet.
+estimated wire loads), in the sign-off run `signoff run signoff/gensa.toml -j 8` of 2026-12-25 on the
+circuit of this commit (`build/signoff/gensa/spec/table.md`, ending SIGNOFF OPEN). No layout exists yet.
 
 | Row | Limit | Figure | Corner of the figure |
 |---|---|---|---|
-| Held sample against input, typical | at most 0.5 % | 0.31 % | typical |
-| Held sample against input, every corner | at most 0.5 % | 0.62 % (open) | slow_hot; 0.19 to 0.62 % |
-| Settling at 40 ns, 1 V differential step | at most 0.1 % | 0.085 % | slow_hot; 0.0075 % at typical |
-| Phase margin, hold loop | at least 60 deg | 85.8 deg | slow_hot |
-| Common-mode loop phase margin | at least 45 deg | 113.7 deg | slow_cold |
-| SFDR, 64 samples, 4.84375 MHz | at least 60 dB | 68.7 dB | slow_cold; 79 dB at typical |
-| SFDR over 6 mismatch samples | at least 60 dB | see sign-off | typical |
+| Held sample against input, typical | at most 0.5 % | 0.30 % | typical |
+| Held sample against input, every corner | at most 0.5 % | 0.55 % (open) | slow_hot; 0.18 to 0.55 % |
+| Settling at 40 ns, 1 V differential step | at most 0.1 % | 0.050 % | slow_hot; 0.0064 % at typical |
+| Phase margin, hold loop | at least 60 deg | 86.0 deg | slow_hot; 86.0 to 91.7 deg |
+| Common-mode loop phase margin | at least 45 deg | 113.6 deg | slow_cold |
+| SFDR, 64 samples, 4.84375 MHz | at least 60 dB | 75.7 dB | fast_hot; 76.8 dB at typical |
+| SFDR over 6 mismatch samples | at least 60 dB | 74.7 dB | typical, sample 4; 74.7 to 80.5 dB |
 | Wake-up to the first ready sample | at most 500 ns | 339 ns | every corner |
-| Error of the first ready sample | at most 0.1 % | 0.138 % (open) | slow_cold; 0.022 % at typical |
-| Active power at 10 MS/s | at most 2.8 mW | 1.29 mW | typical |
-| Power-down current | at most 2 uA | 0.78 uA | fast_hot |
+| Error of the first ready sample | at most 0.1 % | 0.040 % | slow_hot; 0.012 % at typical |
+| Active power at 10 MS/s | at most 2.8 mW | 1.35 mW | typical |
+| Power-down current | at most 2 uA | 0.84 uA | fast_hot |
 | Output noise, estimate from .noise | at most 200 uV | 190 uV | typical, 85 C |
-| Offset before trim, sigma of 20 samples | no limit | 5.1 mV | typical |
+| Offset before trim, sigma of 20 samples | no limit | 3.9 mV | typical |
+
+The tracked Rc through the bias ramp, from `make plots` on this commit, which runs the wake bench at
+typical (pd released at 51 ns). V(n1) - V(G) follows V(S) - V(G).
+
+![V(S), V(n1) and V(G) through wake-up](doc/wake_ramp.png)
 
 The open rows stand in `signoff/pending` with their figures and reasons, together with the parts not
 built yet: the real-number model, the sequencer's bench and flow, the layout of ota_core and the planted
@@ -67,9 +72,10 @@ make test
 runs the tests, then `signoff run` on each configuration in `signoff/`. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-One sfdr run (7 us of the whole circuit) takes about 4 minutes of one core at typical, measured on the
-8-core machine of this project. CI runs every bench at the five corners and the mismatch samples in
-about 10 minutes of wall time on 8 cores.
+One sfdr run (7 us of the whole circuit) takes about 2.5 minutes at typical, measured on the 8-core
+machine of this project with seven sfdr runs side by side (`signoff sim signoff/gensa.toml sfdr --corner
+typical -j 7`, 2 min 35 s of wall time). The whole sign-off, every bench at the five corners and the
+mismatch samples, took 9 min 12 s of wall time on 8 cores.
 
 ## Layout of the repository
 
