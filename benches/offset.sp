@@ -35,9 +35,14 @@ meas tran hold_edge when v(clk)=$&half fall=4
 let read_time = hold_edge + 40e-9
 meas tran ready_level find v(ready) at=$&read_time
 meas tran held_v find held at=$&read_time
-let flagged = ready_level > half
+let flagged = ready_level gt half
 let offset = held_v * 1e3
 echo "ready_flagged = $&flagged"
-echo "offset_mv = $&offset"
+if flagged
+  echo "offset_mv = $&offset"
+else
+  echo "error: ready is low at the read point, so the held sample is not one flagged ready"
+  quit 1
+end
 .endc
 .end
