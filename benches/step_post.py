@@ -6,9 +6,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.settle import settling_error_pct
+from measure.settle import common_mode_error, settling_error_pct, slewing_time
 from measure.spectrum import falling_edges
-from measure.waveform import crossings
+from measure.waveform import sample_at
 from measure.wrdata import read_wrdata
 from stress_post import largest_device_voltage
 
@@ -28,20 +28,16 @@ def main():
     last = edges[-1]
     if time[-1] - last < 300e-9:
         raise SystemExit(f"the last hold lasts {(time[-1] - last) * 1e9:.4g} ns, not the stretched 400 ns")
+    if sample_at(time, data["v(ready)"], [last + DELAY], "ready")[0] < vdd / 2:
+        raise SystemExit("the measured step is not a sample flagged ready")
     diff = data["v(outp)"] - data["v(outn)"]
     print(f"settle_pct = {settling_error_pct(time, diff, last, time[-1], DELAY):.5g}")
-    common = (data["v(outp)"] + data["v(outn)"]) / 2 - data["v(vcm)"]
-    print(f"output_cm_error_mv = {np.interp(last + DELAY, time, common) * 1e3:.4g}")
+    common = common_mode_error(time, data["v(outp)"], data["v(outn)"], data["v(vcm)"], last + DELAY)
+    print(f"output_cm_error_mv = {common * 1e3:.4g}")
 
     # SLEWING OF THE LAST STEP
+    print(f"slewing_ns = {slewing_time(time, diff, last, diff[-1], DELAY) * 1e9:.4g}")
     window = (time >= last) & (time <= last + DELAY)
-    final = diff[-1]
-    start = np.interp(last, time, diff)
-    target = start + 0.9 * (final - start)
-    slewing = crossings(time[window], diff[window], target, "both")
-    if slewing.size == 0:
-        raise SystemExit("the output never reaches 90% of its step within 40 ns")
-    print(f"slewing_ns = {(slewing[0] - last) * 1e9:.4g}")
     rc_vds = np.maximum(np.abs(data["v(xdut.xcore.xota.n1p)"] - data["v(xdut.xcore.xota.zp)"]),
                         np.abs(data["v(xdut.xcore.xota.n1n)"] - data["v(xdut.xcore.xota.zn)"]))
     print(f"rc_vds_max_mv = {rc_vds[window].max() * 1e3:.4g}")

@@ -2,10 +2,9 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from measure.ramp import largest_excursion, ramp_tracking
 from measure.settle import ready_sample
 from measure.spectrum import falling_edges
 from measure.waveform import crossings, sample_at
@@ -40,21 +39,12 @@ def one_release(path, vdd):
     run = crossings(time, data["v(xdut.run)"], vdd / 2, "rising")
     if run.size == 0:
         raise SystemExit(f"{path.name}: run never rises")
-    source, first_stage = data["v(xdut.xcore.xota.s)"], data["v(xdut.xcore.xota.n1p)"]
-    ramp = (time >= release) & (time <= run[0])
-    settled = float(sample_at(time, source, [run[0]], "S")[0])
-    # Tracking is judged once S is within 10% of its value at run, when Rc's overdrive exists.
-    risen = crossings(time[ramp], source[ramp], 0.9 * settled, "rising")
-    if risen.size == 0:
-        raise SystemExit(f"{path.name}: S never rises to 90% of {settled:.4g} V before run")
-    tracked = (time >= risen[0]) & (time <= run[0])
-    before_hold = (time >= release) & (time <= first.edge)
-    tracking = np.abs(source - first_stage)[tracked].max()
-    late = (time >= risen[0] + LATE) & (time <= run[0])
-    tracking_late = np.abs(source - first_stage)[late].max() if late.any() else np.nan
-    excursion = np.maximum(np.abs(data["v(outp)"] - data["v(vcm)"]), np.abs(data["v(outn)"] - data["v(vcm)"]))[before_hold].max()
-    return (first.sample_time - release, first.error_pct, tracking, excursion,
-            data["v(xdut.xcore.xota.g)"][time > run[0]].min(), tracking_late)
+    sides = [ramp_tracking(time, data["v(xdut.xcore.xota.s)"], data[f"v(xdut.xcore.xota.{side})"], release, run[0], LATE)
+             for side in ("n1p", "n1n")]
+    largest, late = max(side.largest for side in sides), max(side.late for side in sides)
+    excursion = largest_excursion(time, data["v(outp)"], data["v(outn)"], data["v(vcm)"], release, first.edge)
+    return (first.sample_time - release, first.error_pct, largest, excursion,
+            data["v(xdut.xcore.xota.g)"][time > run[0]].min(), late)
 
 
 def main():

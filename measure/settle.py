@@ -62,3 +62,24 @@ def ready_sample(time, ready, diff, edges, steady, vdd, delay=40e-9):
     index = int(flagged[0])
     sample = float(sample_at(time, diff, [edges[index] + delay], "ready sample")[0])
     return Ready(float(edges[index]), float(edges[index] + delay), abs(sample - steady) / abs(steady) * 100, index)
+
+
+def common_mode_error(time, positive, negative, reference, when):
+    """(positive + negative) / 2 - reference at the time `when`."""
+    values = [sample_at(time, wave, [when], name)[0] for wave, name in
+              ((positive, "positive output"), (negative, "negative output"), (reference, "reference"))]
+    return float((values[0] + values[1]) / 2 - values[2])
+
+
+def slewing_time(time, diff, edge, final, delay=40e-9, fraction=0.9):
+    """Time from edge until diff first reaches `fraction` of its step from v(edge) to final, within delay."""
+    time, diff = as_waveform(time, diff, "slewing")
+    start = float(sample_at(time, diff, [edge, edge + delay], "slewing")[0])
+    if final == start:
+        raise MeasureError("the step is zero")
+    target = start + fraction * (final - start)
+    window = (time >= edge) & (time <= edge + delay)
+    reached = crossings(time[window], diff[window], target, "rising" if final > start else "falling")
+    if reached.size == 0:
+        raise MeasureError(f"the waveform never reaches {fraction:.0%} of its step within {delay * 1e9:.4g} ns")
+    return float(reached[0] - edge)

@@ -453,3 +453,133 @@ def test_largest_voltage_fails_on_a_missing_net():
 def test_largest_voltage_fails_on_nan():
     with pytest.raises(MeasureError):
         largest_voltage({"x": np.array([0.0, np.nan]), "y": np.zeros(2)}, {"M1": ("x", "y")})
+
+
+# OUTPUT COMMON MODE AND SLEWING
+
+from measure.settle import common_mode_error, slewing_time
+
+
+def test_common_mode_error_known_sign_and_mean():
+    time = np.linspace(0, 100e-9, 101)
+    positive, negative, reference = 0.7 + 0 * time, 0.4 + 0 * time, 0.6 + 0 * time
+    assert common_mode_error(time, positive, negative, reference, 50e-9) == pytest.approx(-0.05)
+    assert common_mode_error(time, negative, positive, reference, 50e-9) == pytest.approx(-0.05)
+    assert common_mode_error(time, positive + 0.2, negative, reference, 50e-9) == pytest.approx(0.05)
+
+
+def test_common_mode_error_reads_at_its_time():
+    time = np.linspace(0, 100e-9, 101)
+    drift = 0.6 + time / 100e-9 * 0.1
+    assert common_mode_error(time, drift, drift, 0.6 + 0 * time, 40e-9) == pytest.approx(0.04)
+
+
+def test_common_mode_error_failures():
+    time = np.linspace(0, 100e-9, 101)
+    flat = 0.6 + 0 * time
+    with pytest.raises(MeasureError):
+        common_mode_error(time, flat, flat, flat, 120e-9)
+    with pytest.raises(MeasureError):
+        common_mode_error(time, flat[:50], flat, flat, 40e-9)
+    with pytest.raises(MeasureError):
+        common_mode_error(time, np.where(time > 50e-9, np.nan, flat), flat, flat, 40e-9)
+
+
+def step_waveform(height, tau=5e-9):
+    time = np.linspace(0, 500e-9, 50001)
+    edge = 100e-9
+    diff = np.where(time < edge, 0.0, height * (1 - np.exp(-(time - edge) / tau)))
+    return time, diff, edge
+
+
+def test_slewing_time_known_in_both_directions():
+    for height in (1.0, -1.0):
+        time, diff, edge = step_waveform(height)
+        assert slewing_time(time, diff, edge, diff[-1]) == pytest.approx(5e-9 * np.log(10), rel=1e-3)
+
+
+def test_slewing_time_takes_the_first_crossing_of_a_ringing_step():
+    from scipy.optimize import brentq
+
+    time = np.linspace(0, 500e-9, 50001)
+    edge, tau, omega = 100e-9, 20e-9, 2 * np.pi * 50e6
+
+    def response(t):
+        return np.where(t < edge, 0.0, 1 - np.exp(-(t - edge) / tau) * np.cos(omega * (t - edge)))
+
+    first = brentq(lambda t: float(response(t)) - 0.9, edge, edge + 5e-9)
+    assert slewing_time(time, response(time), edge, 1.0) == pytest.approx(first - edge, rel=1e-3)
+
+
+def test_slewing_time_failures():
+    time, diff, edge = step_waveform(1.0, tau=50e-9)
+    with pytest.raises(MeasureError, match="never reaches"):
+        slewing_time(time, diff, edge, diff[-1])
+    with pytest.raises(MeasureError, match="zero"):
+        slewing_time(time, 0 * time, edge, 0.0)
+    with pytest.raises(MeasureError):
+        slewing_time(time, diff, 480e-9, diff[-1])
+
+
+# BIAS RAMP
+
+from measure.ramp import largest_excursion, ramp_tracking
+
+
+def ramp_waveforms(lag):
+    time = np.linspace(0, 300e-9, 30001)
+    release, run = 50e-9, 250e-9
+    source = np.where(time < release, 0.0, 0.5 * (1 - np.exp(-(time - release) / 10e-9)))
+    follower = np.interp(time - lag, time, source)
+    return time, source, follower, release, run
+
+
+def test_ramp_tracking_known():
+    time, source, follower, release, run = ramp_waveforms(2e-9)
+    result = ramp_tracking(time, source, follower, release, run)
+    risen = release + 10e-9 * np.log(10)
+    assert result.risen == pytest.approx(risen, rel=1e-3)
+    # the largest gap of a lagging exponential is at the start of the window
+    expected = 0.5 * np.exp(-(risen - release) / 10e-9) * (np.exp(2e-9 / 10e-9) - 1)
+    assert result.largest == pytest.approx(expected, rel=1e-2)
+    late = 0.5 * np.exp(-(risen + 20e-9 - release) / 10e-9) * (np.exp(2e-9 / 10e-9) - 1)
+    assert result.late == pytest.approx(late, rel=2e-2)
+    assert result.late < result.largest
+
+
+def test_ramp_tracking_either_order_gives_the_same_gap():
+    time, source, follower, release, run = ramp_waveforms(2e-9)
+    lead = 2 * source - follower
+    assert ramp_tracking(time, source, lead, release, run).largest == pytest.approx(
+        ramp_tracking(time, source, follower, release, run).largest, rel=1e-6)
+
+
+def test_ramp_tracking_failures():
+    time, source, follower, release, run = ramp_waveforms(2e-9)
+    with pytest.raises(MeasureError, match="never rises"):
+        ramp_tracking(time, 0 * time, follower, release, run)
+    with pytest.raises(MeasureError, match="no point"):
+        ramp_tracking(time, source, follower, release, release + 25e-9)
+    with pytest.raises(MeasureError, match="not after"):
+        ramp_tracking(time, source, follower, run, release)
+    with pytest.raises(MeasureError):
+        ramp_tracking(time, source, follower[:-1], release, run)
+
+
+def test_largest_excursion_picks_either_output():
+    time = np.linspace(0, 100e-9, 1001)
+    reference = 0.6 + 0 * time
+    bump = 0.6 + 0.2 * np.exp(-((time - 50e-9) / 5e-9) ** 2)
+    dip = 0.6 - 0.1 * np.exp(-((time - 30e-9) / 5e-9) ** 2)
+    assert largest_excursion(time, bump, dip, reference, 0, 100e-9) == pytest.approx(0.2, rel=1e-3)
+    assert largest_excursion(time, dip, bump, reference, 0, 100e-9) == pytest.approx(0.2, rel=1e-3)
+    assert largest_excursion(time, bump, dip, reference, 0, 40e-9) == pytest.approx(0.1, rel=1e-2)
+
+
+def test_largest_excursion_failures():
+    time = np.linspace(0, 100e-9, 101)
+    flat = 0.6 + 0 * time
+    with pytest.raises(MeasureError):
+        largest_excursion(time, flat, flat, flat, 0, 200e-9)
+    with pytest.raises(MeasureError):
+        largest_excursion(time, flat, flat[:10], flat, 0, 50e-9)

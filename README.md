@@ -85,7 +85,7 @@ mismatch samples, took 9 min 12 s of wall time on 8 cores.
 | `spice/gensa.spice` | top level: subcircuits `sh_core` and `gensa` |
 | `rtl/wake_sequencer.sv`, `synth/` | sequencer RTL and its Yosys synthesis onto the kit's cells |
 | `benches/` | ngspice decks, their post scripts and the shared fixture |
-| `measure/` | measurements (SFDR, phase margin, settling, noise, device stress), tested in `tests/` |
+| `measure/` | measurements (SFDR, phase margin, settling, slewing, output common mode, wake-up ramp, noise, device stress), tested in `tests/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `scripts/device_table.py` | writes `doc/devices.rst` (`make devices`) |
 
