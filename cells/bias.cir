@@ -22,6 +22,6 @@ M12 vctrl pd_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; pulls vctrl to vdd in po
 * INPUT COMMON MODE
 M13 vtop pd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; opens the divider in power-down, small drop
 R1 vtop vcmin rppd w=0.5u l=19u ; upper leg, 0.30 vdd at vcmin, 14 kOhm in all
-R2 vcmin vss rppd w=0.5u l=8.3u ; lower leg, settles 5 pF of sampling caps in 15 ns
+R2 vcmin vss rppd w=0.5u l=8.3u ; lower leg, 3 kOhm Thevenin, 15 ns time constant with 5 pF on vcmin
 C3 vcmin vss cap_cmim w=25.8u l=25.8u ; 1 pF against top-plate kickback
 .ends

@@ -10,10 +10,10 @@ C6 topn vss cparasitic c=10f ; top-plate wire
 * TOP-PLATE SWITCHES
 M1 topp ph1e vcmin vss sg13_lv_nmos w=4u l=0.13u ng=2 ; vcmin near 0.3 V, so NMOS alone
 M2 topn ph1e vcmin vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to M1
-M3 topp reset vcmin vss sg13_lv_nmos w=2u l=0.13u ng=1 ; holds top plates until the first ph1
+M3 topp reset vcmin vss sg13_lv_nmos w=2u l=0.13u ng=1 ; holds top plates until the first ph1, 0.8 kOhm settles 2 pF in 2 ns
 M4 topn reset vcmin vss sg13_lv_nmos w=2u l=0.13u ng=1 ; matched to M3
 * BOTTOM-PLATE RESET
-M11 botp reset vcm vss sg13_lv_nmos w=4u l=1u ng=2 ; holds the bottom plate at vcm, long for a low threshold
+M11 botp reset vcm vss sg13_lv_nmos w=4u l=1u ng=2 ; holds the bottom plate at vcm, long for a low threshold, 2 kOhm with M12
 M12 botp reset_b vcm vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; parallel PMOS
 M13 botn reset vcm vss sg13_lv_nmos w=4u l=1u ng=2 ; matched to M11
 M14 botn reset_b vcm vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; matched to M12

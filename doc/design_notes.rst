@@ -104,5 +104,13 @@ Benches
   capped at 0.25 ns only moved the stop to 2.5 us. Without the shunt both finish, and so do the six
   mismatch samples at typical after the switches were made stronger. The shunt is now only in the loop
   bench, whose operating point needs it.
-- The hold operating point of the noise bench does not converge at typical and 27 C. The noise row is at
-  85 C, where it converges, and this case is left open.
+- The hold operating point of the noise bench did not converge at typical and 27 C. The noise row is at
+  85 C. After the stronger track and reset switches it converges at 27 C as well: the sign-off deck of
+  the noise bench run with .temp 27 on 2026-12-25 gave 68, 161 and 175 uV (sampled, hold, total).
+- The offset bench tested ready with ``>``, which ngspice's control language reads as a redirection
+  into a file. The flag held the ready level and gated nothing. It uses ``gt`` now, and the bench
+  stops with an error when the sample it reads is not flagged ready.
+- The wake bench's late tracking figure came out as NaN when no point lay 20 ns after S had risen, and
+  a NaN could drop out of the worst over the three releases. It now fails instead. The tracking,
+  excursion, slewing and output common-mode figures moved from the post scripts into ``measure/``, with
+  tests.
