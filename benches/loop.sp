@@ -40,10 +40,42 @@ xinputn inn botn ph1 ph1_b low low vdd 0 bootswitch
 xflipp outp botp ph2 ph2_b low low vdd 0 bootswitch
 xflipn outn botn ph2 ph2_b low low vdd 0 bootswitch
 xsampler vdd 0 topp topn botp botn outp outn vcmin vcm ph1 ph1_b ph1e reset reset_b sampler
-xota vdd 0 testn testp outp outn testctrl bp bp7 bn low ph1 ph1_b reset reset_b ota_core
+xota vdd 0 gaten gatep outp outn ctrl bp vctrl bn low high ph1 ph1_b reset reset_b cm1 loadgate ota_core
 xcmfb vdd 0 outp outn ctrlreturn vcm vctrl ph1 ph1_b ph2 ph2_b reset reset_b low high cmfb
 xloadp outp 0 load
 xloadn outn 0 load
+
+* LOOP BREAKS
+* Each loop is broken by a series voltage source and a shunt current source at one point, so it keeps
+* its own loads and needs no termination. The series sources also carry the DC servos below.
+vdmtest dmtest 0 dc 0 ac 0
+vreturnp topp returnp 0
+vreturnn topn returnn 0
+bseriesp injectp returnp v=v(difference)/2-v(dmtest)/2+v(open)*(v(toppdc)-v(returnp))
+bseriesn injectn returnn v=-v(difference)/2+v(dmtest)/2+v(open)*(v(topndc)-v(returnn))
+vforwardp injectp gatep 0
+vforwardn injectn gaten 0
+ishuntp 0 returnp dc 0 ac 0
+ishuntn returnn 0 dc 0 ac 0
+
+vcmtest cmtest 0 dc 0 ac 0
+vctrlreturn ctrlreturn ctrlsense 0
+bctrlseries ctrlinject ctrlsense v=v(common)-v(ctrlsensedc)+v(cmtest)
+vctrlforward ctrlinject ctrl 0
+ictrlshunt 0 ctrlsense dc 0 ac 0
+
+vcm1test cm1test 0 dc 0 ac 0
+vcm1return cm1 cm1return 0
+bcm1series cm1inject cm1return v=v(cm1test)+v(open)*(v(cm1dc)-v(cm1return))
+vcm1forward cm1inject loadgate 0
+icm1shunt 0 cm1return dc 0 ac 0
+
+* OPEN FIRST STAGE
+* With open at 1 V the series sources cancel the ac on the OTA inputs and on the load gates, so the
+* first stage runs open loop at ac while its operating point stays the closed loop's.
+vopen open 0 0
+idifferencep 0 xota.n1p dc 0 ac 0
+idifferencen xota.n1n 0 dc 0 ac 0
 
 * DC-ONLY SERVOS
 * Each servo is a bench-only source behind 1 Ohm and 1e9 F. It fixes the DC and is open at every ac frequency.
@@ -53,36 +85,23 @@ cdifference difference 0 1e9
 bcommon commonraw 0 v=v(vctrl)+10*((v(outp)+v(outn))/2-v(vcm))
 rcommon commonraw common 1
 ccommon common 0 1e9
-btail tailraw 0 v=v(xota.tail)
-rtail tailraw tail 1
-ctail tail 0 1e9
-
-* DIFFERENTIAL TEST AT THE OTA INPUTS
-vdmtest dmtest 0 dc 0 ac 1
-vshift shift 0 0
-btestn testn 0 v=v(vcmin)+v(shift)-v(difference)/2+v(dmtest)/2
-btestp testp 0 v=v(vcmin)+v(shift)+v(difference)/2-v(dmtest)/2
-
-* TOP-PLATE TERMINATION
-xreplicap tail topp tail tail sg13_lv_pmos w=60u l=0.5u ng=12 as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05
-xreplican tail topn tail tail sg13_lv_pmos w=60u l=0.5u ng=12 as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05
-gtopp topp 0 toppdc vcmin 1u
-gtopn topn 0 topndc vcmin 1u
-
-* COMMON-MODE TEST AT CTRL
-vcmtest cmtest 0 dc 0 ac 0
-btestctrl testctrl 0 v=v(common)+v(cmtest)
-
-* CTRL TERMINATION
-xreplicactrl1 vdd ctrlreturn vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 as=7.2e-12 ad=5.7e-12 ps=4.288e-05 pd=3.228e-05
-xreplicactrl2 vdd ctrlreturn vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 as=7.2e-12 ad=5.7e-12 ps=4.288e-05 pd=3.228e-05
+bctrlsensefilter ctrlsenseraw 0 v=v(ctrlsense)
+rctrlsensefilter ctrlsenseraw ctrlsensedc 1
+cctrlsensefilter ctrlsensedc 0 1e9
+bcm1filter cm1raw 0 v=v(cm1)
+rcm1filter cm1raw cm1dc 1
+ccm1filter cm1dc 0 1e9
 
 * FLOATING NODES IN HOLD
 * Capacitors are open in an operating point, so a conductance pulls each node to its settled transient
 * value. It is controlled through the DC-only filters below, so it is 1 uS at DC and open at ac.
+* vshift moves the top plates, and so the input common mode of the OTA.
+vshift shift 0 0
 bgatep xflipp.gate 0 i=1u*(v(gatepdc)-v(outp)-boost)
 bgaten xflipn.gate 0 i=1u*(v(gatendc)-v(outn)-boost)
 gsense xcmfb.sense 0 sensedc common 1u
+btopp topp 0 i=1u*(v(toppdc)-v(vcmin)-v(shift))
+btopn topn 0 i=1u*(v(topndc)-v(vcmin)-v(shift))
 bgatepfilter gatepraw 0 v=v(xflipp.gate)
 rgatepfilter gatepraw gatepdc 1
 cgatepfilter gatepdc 0 1e9
@@ -103,9 +122,9 @@ ctopnfilter topndc 0 1e9
 * Nodes held only by subthreshold leakage (the switch cascodes) stall the operating point at fast_hot.
 * A 1 TOhm shunt on every node settles them and is negligible at 10 kHz.
 .option rshunt=1e12
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(ctrlreturn)={vdd/2} v(testctrl)={vdd/2} v(common)={vdd/2}
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(ctrl)={vdd/2} v(ctrlreturn)={vdd/2} v(common)={vdd/2}
 .nodeset v(xflipp.gate)={vdd/2+boost} v(xflipn.gate)={vdd/2+boost} v(xflipp.top)={vdd/2+boost} v(xflipn.top)={vdd/2+boost}
-.nodeset v(xota.n1p)=0.55 v(xota.n1n)=0.55 v(xota.cm1)=0.55 v(xota.zp)=0.55 v(xota.zn)=0.55 v(xota.s)=0.55 v(xota.g)=0.14 v(xota.tail)={0.68*vdd}
+.nodeset v(xota.n1p)=0.5 v(xota.n1n)=0.5 v(cm1)=0.5 v(loadgate)=0.5 v(xota.zp)=0.5 v(xota.zn)=0.5 v(xota.s)=0.5 v(xota.g)=0.08 v(xota.tail)={0.68*vdd}
 
 .endif
 
@@ -126,52 +145,115 @@ alterparam boost=$boost_value
 alterparam part=2
 reset
 
-save all @n.xflipp.xm1.nsg13_lv_nmos[gds] @n.xota.xm1.nsg13_lv_pmos[vds] @n.xota.xm1.nsg13_lv_pmos[vdss] @n.xota.xm5.nsg13_lv_pmos[vds] @n.xota.xm5.nsg13_lv_pmos[vdss]
+save all @n.xflipp.xm1.nsg13_lv_nmos[gds]
 op
 let vg_v = v(xota.g)
 let ron_op_ohm = 1/@n.xflipp.xm1.nsg13_lv_nmos[gds]
-let pair_headroom_v = abs(@n.xota.xm1.nsg13_lv_pmos[vds])-abs(@n.xota.xm1.nsg13_lv_pmos[vdss])
 let offset_v = v(outp)-v(outn)
 let outcm_v = (v(outp)+v(outn))/2
+let s_minus_n1_mv = (v(xota.s)-(v(xota.n1p)+v(xota.n1n))/2)*1e3
 let boost_v = $boost_value
 let ron_tran_ohm = $ron_tran_value
-print boost_v
-print ron_tran_ohm
-print ron_op_ohm
-print vg_v
-print pair_headroom_v
-print offset_v
-print outcm_v
-wrdata loop_op.txt ron_op_ohm ron_tran_ohm boost_v vg_v pair_headroom_v
+print boost_v ron_tran_ohm ron_op_ohm vg_v offset_v outcm_v s_minus_n1_mv
+wrdata loop_op.txt ron_op_ohm ron_tran_ohm boost_v vg_v
 
+* DIFFERENTIAL LOOP
+alter vdmtest acmag=1
 ac dec 20 10k 10g
-let dm = -(v(topn)-v(topp))/(v(testn)-v(testp))
-wrdata loop_dm.txt dm
-
+let voltage_ratio = -(v(topp)-v(topn))/(v(gatep)-v(gaten))
 alter vdmtest acmag=0
+alter ishuntp acmag=0.5
+alter ishuntn acmag=0.5
+ac dec 20 10k 10g
+let current_ratio = -(i(vreturnp)-i(vreturnn))/(i(vforwardp)-i(vforwardn))
+let dm = (ac1.voltage_ratio*current_ratio-1)/(ac1.voltage_ratio+current_ratio+2)
+wrdata loop_dm.txt dm
+alter ishuntp acmag=0
+alter ishuntn acmag=0
+
+* COMMON-MODE LOOP
 alter vcmtest acmag=1
 ac dec 20 10k 10g
-let cm = -v(ctrlreturn)/v(testctrl)
+let voltage_ratio = -v(ctrlreturn)/v(ctrl)
+alter vcmtest acmag=0
+alter ictrlshunt acmag=1
+ac dec 20 10k 10g
+let current_ratio = -i(vctrlreturn)/i(vctrlforward)
+let cm = (ac3.voltage_ratio*current_ratio-1)/(ac3.voltage_ratio+current_ratio+2)
 wrdata loop_cm.txt cm
+alter ictrlshunt acmag=0
+
+* FIRST-STAGE COMMON-MODE LOOP
+alter vcm1test acmag=1
+ac dec 20 10k 10g
+let voltage_ratio = -v(cm1)/v(loadgate)
+alter vcm1test acmag=0
+alter icm1shunt acmag=1
+ac dec 20 10k 10g
+let current_ratio = -i(vcm1return)/i(vcm1forward)
+let cm1 = (ac5.voltage_ratio*current_ratio-1)/(ac5.voltage_ratio+current_ratio+2)
+wrdata loop_cm1.txt cm1
+alter icm1shunt acmag=0
+
+* FIRST STAGE, OPEN, AT 100 HZ
+* The stage regenerates when its net differential output conductance falls to zero.
+alter vopen dc=1
+op
+alter vdmtest acmag=1
+ac lin 1 100 100
+let first_gain = (v(xota.n1p)-v(xota.n1n))/(v(gatep)-v(gaten))
+let first_gain_db = db(first_gain)
+set first_stage_gain = $&first_gain_db
+alter vdmtest acmag=0
+alter idifferencep acmag=0.5
+alter idifferencen acmag=0.5
+ac lin 1 100 100
+let first_conductance = real(1/(v(xota.n1p)-v(xota.n1n)))*1e6
+set first_stage_conductance = $&first_conductance
+alter idifferencep acmag=0
+alter idifferencen acmag=0
+alter vopen dc=0
+echo "first_stage_gain_db = $first_stage_gain"
+echo "first_stage_net_us = $first_stage_conductance"
 
 * INPUT COMMON MODE AT VCM +- 30 MV
-* The hold-phase input common mode moves by beta times the input's, about 28 mV either way.
-* Each sweep starts from the hold operating point and steps out, so that it converges by continuation.
-dc vshift 0 -0.028 -0.007
-let pair_vds = abs(@n.xota.xm1.nsg13_lv_pmos[vds])
-let pair_vdsat = abs(@n.xota.xm1.nsg13_lv_pmos[vdss])
-let tail_vds = abs(@n.xota.xm5.nsg13_lv_pmos[vds])
-let tail_vdsat = abs(@n.xota.xm5.nsg13_lv_pmos[vdss])
-let pair_headroom_low_v = pair_vds[4]-pair_vdsat[4]
-let tail_headroom_low_v = tail_vds[4]-tail_vdsat[4]
-print pair_headroom_low_v tail_headroom_low_v
-dc vshift 0 0.028 0.007
-let pair_vds = abs(@n.xota.xm1.nsg13_lv_pmos[vds])
-let pair_vdsat = abs(@n.xota.xm1.nsg13_lv_pmos[vdss])
-let tail_vds = abs(@n.xota.xm5.nsg13_lv_pmos[vds])
-let tail_vdsat = abs(@n.xota.xm5.nsg13_lv_pmos[vdss])
-let pair_headroom_high_v = pair_vds[4]-pair_vdsat[4]
-let tail_headroom_high_v = tail_vds[4]-tail_vdsat[4]
-print pair_headroom_high_v tail_headroom_high_v
+* The hold-phase input common mode moves by beta times the input's, about 23 mV either way.
+* The differential loop gain at 10 kHz is taken again at each end of that window.
+alter vshift dc=-0.023
+op
+let pair_vds = v(xota.tail)-v(xota.n1p)
+set pair_vds_low = $&pair_vds
+alter vdmtest acmag=1
+ac lin 1 10k 10k
+let voltage_ratio = -(v(topp)-v(topn))/(v(gatep)-v(gaten))
+alter vdmtest acmag=0
+alter ishuntp acmag=0.5
+alter ishuntn acmag=0.5
+ac lin 1 10k 10k
+let current_ratio = -(i(vreturnp)-i(vreturnn))/(i(vforwardp)-i(vforwardn))
+let low = (ac9.voltage_ratio*current_ratio-1)/(ac9.voltage_ratio+current_ratio+2)
+let gain_low_db = db(low)
+set gain_low = $&gain_low_db
+alter ishuntp acmag=0
+alter ishuntn acmag=0
+alter vshift dc=0.023
+op
+let pair_vds = v(xota.tail)-v(xota.n1p)
+set pair_vds_high = $&pair_vds
+alter vdmtest acmag=1
+ac lin 1 10k 10k
+let voltage_ratio = -(v(topp)-v(topn))/(v(gatep)-v(gaten))
+alter vdmtest acmag=0
+alter ishuntp acmag=0.5
+alter ishuntn acmag=0.5
+ac lin 1 10k 10k
+let current_ratio = -(i(vreturnp)-i(vreturnn))/(i(vforwardp)-i(vforwardn))
+let high = (ac11.voltage_ratio*current_ratio-1)/(ac11.voltage_ratio+current_ratio+2)
+let gain_high_db = db(high)
+set gain_high = $&gain_high_db
+echo "pair_vds_low_v = $pair_vds_low"
+echo "dc_gain_low_db = $gain_low"
+echo "pair_vds_high_v = $pair_vds_high"
+echo "dc_gain_high_db = $gain_high"
 .endc
 .end

@@ -48,12 +48,19 @@ def main():
     else:
         cm_margin = 0.0
 
+    cm1_frequency, first = loop(folder, "cm1")
+    cm1_margin = phase_margin(cm1_frequency, first)
+
     print(f"pm_deg = {pm:.4g}")
     print(f"unity_mhz = {margin.unity_hz / 1e6:.4g}")
     print(f"dc_gain_db = {20 * np.log10(abs(differential[0])):.4g}")
     print(f"cm_pm_deg = {cm_margin:.4g}")
     print(f"cm_dc_sign = {cm_sign}")
     print(f"cm_dc_gain_db = {20 * np.log10(abs(common[0])):.4g}")
+    print(f"cm1_pm_deg = {cm1_margin.pm_deg:.4g}")
+    print(f"cm1_unity_mhz = {cm1_margin.unity_hz / 1e6:.4g}")
+    print(f"cm1_dc_sign = {cm1_margin.dc_sign}")
+    print(f"cm1_dc_gain_db = {20 * np.log10(abs(first[0])):.4g}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
 .subckt sampler vdd vss topp topn botp botn outp outn vcmin vcm ph1 ph1_b ph1e reset reset_b
 *! in vcmin vcm ph1 ph1_b ph1e reset reset_b
 * SAMPLING CAPACITORS
-C1 topp botp cap_cmim w=36.5u l=36.5u ; Cs 2 pF, top plate to the OTA
-C2 topn botn cap_cmim w=36.5u l=36.5u ; matched to C1
+C1 topp botp cap_cmim w=44.7u l=44.7u ; Cs 3 pF, a feedback factor near 0.75 against the Miller input capacitance
+C2 topn botn cap_cmim w=44.7u l=44.7u ; matched to C1
 C3 botp vss cparasitic c=40f ; bottom plate to substrate
 C4 botn vss cparasitic c=40f ; bottom plate to substrate
 C5 topp vss cparasitic c=10f ; top-plate wire

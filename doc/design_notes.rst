@@ -62,6 +62,56 @@ First ready sample short after wake-up
   four times wider and 1 um long, for a lower threshold, and their PMOS twice as wide. The error of the
   first ready sample is now within the limit at every corner (see the README for the run).
 
+Loop gain overstated by the loop bench
+--------------------------------------
+
+- Seen: the sample row missed at slow_hot (0.55 %) while the loop bench printed a hold-loop gain of
+  51 dB, which would give a gain error near 0.28 %. A transient of the sample bench at slow_hot showed the
+  OTA's differential input at 0.62 mV for 0.224 V held, and an error 1.54 times that input, so the top
+  plates carried about 1.1 pF besides Cs.
+- Cause: the OTA's input capacitance is mostly Miller capacitance, the pair's Cgd times the first-stage
+  gain. The loop bench terminated the top plates with copies of the input pair whose drains sat at a
+  fixed voltage, so they had no Miller multiplication and the bench's feedback factor was too high by
+  about 3 dB.
+- Fix: the loop bench breaks every loop by a series voltage source and a shunt current source at one
+  point and combines the two ac runs (Middlebrook's general method). The loops keep their own loads, no
+  termination is needed, and the operating point is the closed loop's. At slow_hot the bench now printed
+  47.9 dB for the first circuit, where the transient gave 47.5 dB.
+
+Too little hold-loop gain and settling margin
+---------------------------------------------
+
+- Seen: sample at 0.55 % at slow_hot, settling at 0.050 % at slow_hot, with a slewing time near 15 ns.
+- Cause: the second stage is limited by the output conductance of short NMOS devices (gm/gds near 17 at
+  L = 0.2 um), the first stage by its NMOS loads, and the loop by the Miller input capacitance above.
+  At slow_hot the tail gave only 128 uA, so the Miller capacitors slewed at 26 V/us.
+- Fix, each step checked with the loop and step benches at slow_hot and fast_cold:
+
+  - tail from 120 to 200 uA, which raised the slew rate and the crossover (36 to 55 MHz at slow_hot);
+  - the input pair kept at 60 um for the higher current, since 90 um cost 0.7 dB in Miller capacitance,
+    and Cs from 2 to 3 pF, for a feedback factor near 0.75;
+  - every NMOS of the first-stage loads, the second stage and their replicas at L = 0.3 um, which gave
+    3 dB. L = 0.5 um gave 6 dB, but it lowered n1 and G by 0.09 V and left G at 0.03 V;
+  - the Ir sink of the Rc replica at a fifth of the bias density, from its own diode, so that it stays
+    near saturation with G at 0.06 to 0.09 V.
+
+  The hold-loop gain at slow_hot went from 47.9 to 51.3 dB, the sample error to 0.32 % and the settling
+  error to 0.025 % (loop, sample and step at slow_hot, schematic).
+
+Output common mode below vcm
+----------------------------
+
+- Seen: 40 ns into hold the output common mode sat 49 mV below vcm at typical and 86 mV at fast_hot.
+- Cause: the mirrored PMOS loads took their current from bias mirrors, while the second stage took its
+  current from n1, whose level the first stage sets. Channel-length modulation moved the two apart by
+  up to 108 uA at fast_hot (443 uA in M6, 185 uA in M7 and a nominal 150 uA in M10), and the CMFB
+  corrects a current error only down to the error divided by gm10.
+- Fix: the gate of the mirrored loads (bp7) now comes from a slice of the second stage inside ota_core.
+  One finger's share of M7 as a diode and of M10 at vctrl sit on a copy of an M6 finger whose gate is
+  the first-stage load gate, so the mirrored loads carry what M6 sinks when ctrl equals vctrl. The CMFB
+  drives three quarters of the loads, which raises gm10. The error is now -15.7 mV at slow_hot and
+  -5.5 mV at fast_hot (step, schematic).
+
 Bootstrapped switch
 -------------------
 
