@@ -40,7 +40,7 @@ xinputn inn botn ph1 ph1_b low low vdd 0 bootswitch
 xflipp outp botp ph2 ph2_b low low vdd 0 bootswitch
 xflipn outn botn ph2 ph2_b low low vdd 0 bootswitch
 xsampler vdd 0 topp topn botp botn outp outn vcmin vcm ph1 ph1_b ph1e reset reset_b sampler
-xota vdd 0 gaten gatep outp outn ctrl bp vctrl bn low high ph1 ph1_b reset reset_b cm1 loadgate ota_core
+xota vdd 0 gaten gatep outp outn ctrl bp vctrl low high ph1 ph1_b reset reset_b cm1 loadgate ota_core
 xcmfb vdd 0 outp outn ctrlreturn vcm vctrl ph1 ph1_b ph2 ph2_b reset reset_b low high cmfb
 xloadp outp 0 load
 xloadn outn 0 load
@@ -119,12 +119,10 @@ rtopnfilter topnraw topndc 1
 ctopnfilter topndc 0 1e9
 
 * STARTING GUESS
-* Nodes held only by subthreshold leakage (the switch cascodes) stall the operating point at fast_hot.
-* A 1 TOhm shunt on every node settles them and is negligible at 10 kHz.
-.option rshunt=1e12
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(ctrl)={vdd/2} v(ctrlreturn)={vdd/2} v(common)={vdd/2}
 .nodeset v(xflipp.gate)={vdd/2+boost} v(xflipn.gate)={vdd/2+boost} v(xflipp.top)={vdd/2+boost} v(xflipn.top)={vdd/2+boost}
-.nodeset v(xota.n1p)=0.5 v(xota.n1n)=0.5 v(cm1)=0.5 v(loadgate)=0.5 v(xota.zp)=0.5 v(xota.zn)=0.5 v(xota.s)=0.5 v(xota.g)=0.08 v(xota.tail)={0.68*vdd}
+.nodeset v(xota.n1p)=0.45 v(xota.n1n)=0.45 v(cm1)=0.45 v(loadgate)=0.45 v(xota.zp)=0.45 v(xota.zn)=0.45 v(xota.s)=0.47 v(xota.g)=0.07
+.nodeset v(xota.tail)={0.68*vdd} v(gatep)={0.3*vdd} v(gaten)={0.3*vdd} v(xota.bp7)={vdd-0.6} v(xota.sink)=0.3
 
 .endif
 
@@ -157,48 +155,9 @@ let ron_tran_ohm = $ron_tran_value
 print boost_v ron_tran_ohm ron_op_ohm vg_v offset_v outcm_v s_minus_n1_mv
 wrdata loop_op.txt ron_op_ohm ron_tran_ohm boost_v vg_v
 
-* DIFFERENTIAL LOOP
-alter vdmtest acmag=1
-ac dec 20 10k 10g
-let voltage_ratio = -(v(topp)-v(topn))/(v(gatep)-v(gaten))
-alter vdmtest acmag=0
-alter ishuntp acmag=0.5
-alter ishuntn acmag=0.5
-ac dec 20 10k 10g
-let current_ratio = -(i(vreturnp)-i(vreturnn))/(i(vforwardp)-i(vforwardn))
-let dm = (ac1.voltage_ratio*current_ratio-1)/(ac1.voltage_ratio+current_ratio+2)
-wrdata loop_dm.txt dm
-alter ishuntp acmag=0
-alter ishuntn acmag=0
-
-* COMMON-MODE LOOP
-alter vcmtest acmag=1
-ac dec 20 10k 10g
-let voltage_ratio = -v(ctrlreturn)/v(ctrl)
-alter vcmtest acmag=0
-alter ictrlshunt acmag=1
-ac dec 20 10k 10g
-let current_ratio = -i(vctrlreturn)/i(vctrlforward)
-let cm = (ac3.voltage_ratio*current_ratio-1)/(ac3.voltage_ratio+current_ratio+2)
-wrdata loop_cm.txt cm
-alter ictrlshunt acmag=0
-
-* FIRST-STAGE COMMON-MODE LOOP
-alter vcm1test acmag=1
-ac dec 20 10k 10g
-let voltage_ratio = -v(cm1)/v(loadgate)
-alter vcm1test acmag=0
-alter icm1shunt acmag=1
-ac dec 20 10k 10g
-let current_ratio = -i(vcm1return)/i(vcm1forward)
-let cm1 = (ac5.voltage_ratio*current_ratio-1)/(ac5.voltage_ratio+current_ratio+2)
-wrdata loop_cm1.txt cm1
-alter icm1shunt acmag=0
-
 * FIRST STAGE, OPEN, AT 100 HZ
 * The stage regenerates when its net differential output conductance falls to zero.
 alter vopen dc=1
-op
 alter vdmtest acmag=1
 ac lin 1 100 100
 let first_gain = (v(xota.n1p)-v(xota.n1n))/(v(gatep)-v(gaten))
@@ -216,44 +175,56 @@ alter vopen dc=0
 echo "first_stage_gain_db = $first_stage_gain"
 echo "first_stage_net_us = $first_stage_conductance"
 
-* INPUT COMMON MODE AT VCM +- 30 MV
-* The hold-phase input common mode moves by beta times the input's, about 23 mV either way.
-* The differential loop gain at 10 kHz is taken again at each end of that window.
-alter vshift dc=-0.023
-op
-let pair_vds = v(xota.tail)-v(xota.n1p)
-set pair_vds_low = $&pair_vds
+* DIFFERENTIAL LOOP
 alter vdmtest acmag=1
-ac lin 1 10k 10k
+ac dec 20 10k 10g
 let voltage_ratio = -(v(topp)-v(topn))/(v(gatep)-v(gaten))
 alter vdmtest acmag=0
 alter ishuntp acmag=0.5
 alter ishuntn acmag=0.5
-ac lin 1 10k 10k
+ac dec 20 10k 10g
 let current_ratio = -(i(vreturnp)-i(vreturnn))/(i(vforwardp)-i(vforwardn))
-let low = (ac9.voltage_ratio*current_ratio-1)/(ac9.voltage_ratio+current_ratio+2)
-let gain_low_db = db(low)
-set gain_low = $&gain_low_db
+let dm = (ac3.voltage_ratio*current_ratio-1)/(ac3.voltage_ratio+current_ratio+2)
+wrdata loop_dm.txt dm
 alter ishuntp acmag=0
 alter ishuntn acmag=0
-alter vshift dc=0.023
-op
+
+* COMMON-MODE LOOP
+alter vcmtest acmag=1
+ac dec 20 10k 10g
+let voltage_ratio = -v(ctrlreturn)/v(ctrl)
+alter vcmtest acmag=0
+alter ictrlshunt acmag=1
+ac dec 20 10k 10g
+let current_ratio = -i(vctrlreturn)/i(vctrlforward)
+let cm = (ac5.voltage_ratio*current_ratio-1)/(ac5.voltage_ratio+current_ratio+2)
+wrdata loop_cm.txt cm
+alter ictrlshunt acmag=0
+
+* FIRST-STAGE COMMON-MODE LOOP
+alter vcm1test acmag=1
+ac dec 20 10k 10g
+let voltage_ratio = -v(cm1)/v(loadgate)
+alter vcm1test acmag=0
+alter icm1shunt acmag=1
+ac dec 20 10k 10g
+let current_ratio = -i(vcm1return)/i(vcm1forward)
+let cm1 = (ac7.voltage_ratio*current_ratio-1)/(ac7.voltage_ratio+current_ratio+2)
+wrdata loop_cm1.txt cm1
+alter icm1shunt acmag=0
+
+* INPUT COMMON MODE AT VCM +- 30 MV
+* The hold-phase input common mode moves by beta times the input's, about 23 mV either way. Each sweep
+* starts from the hold operating point and steps out, so that it converges by continuation.
+dc vshift 0 -0.023 -0.0023
 let pair_vds = v(xota.tail)-v(xota.n1p)
-set pair_vds_high = $&pair_vds
-alter vdmtest acmag=1
-ac lin 1 10k 10k
-let voltage_ratio = -(v(topp)-v(topn))/(v(gatep)-v(gaten))
-alter vdmtest acmag=0
-alter ishuntp acmag=0.5
-alter ishuntn acmag=0.5
-ac lin 1 10k 10k
-let current_ratio = -(i(vreturnp)-i(vreturnn))/(i(vforwardp)-i(vforwardn))
-let high = (ac11.voltage_ratio*current_ratio-1)/(ac11.voltage_ratio+current_ratio+2)
-let gain_high_db = db(high)
-set gain_high = $&gain_high_db
+let pair_vds_low = pair_vds[10]
+set pair_vds_low = $&pair_vds_low
+dc vshift 0 0.023 0.0023
+let pair_vds = v(xota.tail)-v(xota.n1p)
+let pair_vds_high = pair_vds[10]
+set pair_vds_high = $&pair_vds_high
 echo "pair_vds_low_v = $pair_vds_low"
-echo "dc_gain_low_db = $gain_low"
 echo "pair_vds_high_v = $pair_vds_high"
-echo "dc_gain_high_db = $gain_high"
 .endc
 .end

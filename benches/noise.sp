@@ -40,7 +40,7 @@ xinputn inn botn ph1 ph1_b low low vdd 0 bootswitch
 xflipp outp botp ph2 ph2_b low low vdd 0 bootswitch
 xflipn outn botn ph2 ph2_b low low vdd 0 bootswitch
 xsampler vdd 0 topp topn botp botn outp outn vcmin vcm ph1 ph1_b ph1e reset reset_b sampler
-xota vdd 0 topn topp outp outn ctrl bp vctrl bn low high ph1 ph1_b reset reset_b cm1 cm1 ota_core
+xota vdd 0 topn topp outp outn ctrl bp vctrl low high ph1 ph1_b reset reset_b cm1 cm1 ota_core
 xcmfb vdd 0 outp outn ctrl vcm vctrl ph1 ph1_b ph2 ph2_b reset reset_b low high cmfb
 xloadp outp 0 load
 xloadn outn 0 load
@@ -84,7 +84,7 @@ xinputn inn botn ph1 ph1_b low low vdd 0 bootswitch
 xflipp outp botp ph2 ph2_b low low vdd 0 bootswitch
 xflipn outn botn ph2 ph2_b low low vdd 0 bootswitch
 xsampler vdd 0 topp topn botp botn outp outn vcmin vcm ph1 ph1_b ph1e reset reset_b sampler
-xota vdd 0 topn topp outp outn ctrl bp vctrl bn low high ph1 ph1_b reset reset_b cm1 cm1 ota_core
+xota vdd 0 topn topp outp outn ctrl bp vctrl low high ph1 ph1_b reset reset_b cm1 cm1 ota_core
 xcmfb vdd 0 outp outn ctrl vcm vctrl ph1 ph1_b ph2 ph2_b reset reset_b low high cmfb
 xloadp outp 0 load
 xloadn outn 0 load

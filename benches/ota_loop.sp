@@ -24,7 +24,7 @@ vpd pd 0 0
 vpd_b pd_b 0 {vdd}
 
 * CORE AND ITS FEEDBACK NETWORK
-xota vdd 0 gaten gatep outp outn ctrl bp vctrl bn pd pd_b ph1 ph1_b reset reset_b cm1 loadgate ota_core
+xota vdd 0 gaten gatep outp outn ctrl bp vctrl pd pd_b ph1 ph1_b reset reset_b cm1 loadgate ota_core
 xsamplep topp outp cap_cmim w=44.7u l=44.7u
 xsamplen topn outn cap_cmim w=44.7u l=44.7u
 xloadp outp 0 cap_cmim w=25.8u l=25.8u

@@ -34,6 +34,7 @@ def main():
     print(f"settle_pct = {settling_error_pct(time, diff, last, time[-1], DELAY):.5g}")
     common = common_mode_error(time, data["v(outp)"], data["v(outn)"], data["v(vcm)"], last + DELAY)
     print(f"output_cm_error_mv = {common * 1e3:.4g}")
+    print(f"output_cm_offset_mv = {abs(common) * 1e3:.4g}")
 
     # SLEWING OF THE LAST STEP
     print(f"slewing_ns = {slewing_time(time, diff, last, diff[-1], DELAY) * 1e9:.4g}")

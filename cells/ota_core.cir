@@ -1,5 +1,5 @@
-.subckt ota_core vdd vss inp inn outp outn ctrl bp vctrl bn pd pd_b ph1 ph1_b reset reset_b cm1 loadgate
-*! in inp inn ctrl bp vctrl bn pd pd_b ph1 ph1_b reset reset_b loadgate
+.subckt ota_core vdd vss inp inn outp outn ctrl bp vctrl pd pd_b ph1 ph1_b reset reset_b cm1 loadgate
+*! in inp inn ctrl bp vctrl pd pd_b ph1 ph1_b reset reset_b loadgate
 *! out outp outn cm1
 * INPUT PAIR
 M5 tail bp vdd vdd sg13_lv_pmos w=320u l=0.5u ng=40 ; tail 200 uA for slew rate and crossover, low Vdsat for the input window

@@ -18,7 +18,7 @@ xflipn outn botn ph2 ph2_b precharge pd vdd vss bootswitch
 xsampler vdd vss topp topn botp botn outp outn vcmin vcm ph1 ph1_b ph1e reset reset_b sampler
 
 * AMPLIFIER
-xota vdd vss topn topp outp outn ctrl bp vctrl bn pd bias_en ph1 ph1_b reset reset_b cm1 cm1 ota_core
+xota vdd vss topn topp outp outn ctrl bp vctrl pd bias_en ph1 ph1_b reset reset_b cm1 cm1 ota_core
 xcmfb vdd vss outp outn ctrl vcm vctrl ph1 ph1_b ph2 ph2_b reset reset_b pd bias_en cmfb
 
 .ends sh_core
