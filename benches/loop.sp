@@ -51,8 +51,8 @@ xloadn outn 0 load
 vdmtest dmtest 0 dc 0 ac 0
 vreturnp topp returnp 0
 vreturnn topn returnn 0
-bseriesp injectp returnp v=v(difference)/2-v(dmtest)/2+v(open)*(v(toppdc)-v(returnp))
-bseriesn injectn returnn v=-v(difference)/2+v(dmtest)/2+v(open)*(v(topndc)-v(returnn))
+bseriesp injectp returnp v=v(difference)/2-v(dmtest)/2
+bseriesn injectn returnn v=-v(difference)/2+v(dmtest)/2
 vforwardp injectp gatep 0
 vforwardn injectn gaten 0
 ishuntp 0 returnp dc 0 ac 0
@@ -66,14 +66,11 @@ ictrlshunt 0 ctrlsense dc 0 ac 0
 
 vcm1test cm1test 0 dc 0 ac 0
 vcm1return cm1 cm1return 0
-bcm1series cm1inject cm1return v=v(cm1test)+v(open)*(v(cm1dc)-v(cm1return))
+bcm1series cm1inject cm1return v=v(cm1test)
 vcm1forward cm1inject loadgate 0
 icm1shunt 0 cm1return dc 0 ac 0
 
-* OPEN FIRST STAGE
-* With open at 1 V the series sources cancel the ac on the OTA inputs and on the load gates, so the
-* first stage runs open loop at ac while its operating point stays the closed loop's.
-vopen open 0 0
+* FIRST-STAGE TEST CURRENT
 idifferencep 0 xota.n1p dc 0 ac 0
 idifferencen xota.n1n 0 dc 0 ac 0
 
@@ -88,20 +85,15 @@ ccommon common 0 1e9
 bctrlsensefilter ctrlsenseraw 0 v=v(ctrlsense)
 rctrlsensefilter ctrlsenseraw ctrlsensedc 1
 cctrlsensefilter ctrlsensedc 0 1e9
-bcm1filter cm1raw 0 v=v(cm1)
-rcm1filter cm1raw cm1dc 1
-ccm1filter cm1dc 0 1e9
 
 * FLOATING NODES IN HOLD
 * Capacitors are open in an operating point, so a conductance pulls each node to its settled transient
 * value. It is controlled through the DC-only filters below, so it is 1 uS at DC and open at ac.
-* vshift moves the top plates, and so the input common mode of the OTA.
-vshift shift 0 0
 bgatep xflipp.gate 0 i=1u*(v(gatepdc)-v(outp)-boost)
 bgaten xflipn.gate 0 i=1u*(v(gatendc)-v(outn)-boost)
 gsense xcmfb.sense 0 sensedc common 1u
-btopp topp 0 i=1u*(v(toppdc)-v(vcmin)-v(shift))
-btopn topn 0 i=1u*(v(topndc)-v(vcmin)-v(shift))
+btopp topp 0 i=1u*(v(toppdc)-v(vcmin))
+btopn topn 0 i=1u*(v(topndc)-v(vcmin))
 bgatepfilter gatepraw 0 v=v(xflipp.gate)
 rgatepfilter gatepraw gatepdc 1
 cgatepfilter gatepdc 0 1e9
@@ -155,76 +147,68 @@ let ron_tran_ohm = $ron_tran_value
 print boost_v ron_tran_ohm ron_op_ohm vg_v offset_v outcm_v s_minus_n1_mv
 wrdata loop_op.txt ron_op_ohm ron_tran_ohm boost_v vg_v
 
-* FIRST STAGE, OPEN, AT 100 HZ
-* The stage regenerates when its net differential output conductance falls to zero.
-alter vopen dc=1
+* EACH AC RUN FROM A FRESH CIRCUIT
+* After an ac run the next operating point starts from a state that sends it into source stepping and
+* the transient fallback, so every ac run follows a reset and sets its own sources again.
+* FIRST STAGE AT 100 HZ
+* The stage regenerates when its net differential output conductance falls to zero. At 100 Hz the Miller
+* capacitors load n1 by well under 0.1 uS. By superposition, n1 = A1 v(inputs) + Z i, so the gain A1
+* from the voltage injection and the response to a test current at n1 give Z without opening the loop.
+reset
 alter vdmtest acmag=1
 ac lin 1 100 100
 let first_gain = (v(xota.n1p)-v(xota.n1n))/(v(gatep)-v(gaten))
 let first_gain_db = db(first_gain)
 set first_stage_gain = $&first_gain_db
-alter vdmtest acmag=0
+reset
 alter idifferencep acmag=0.5
 alter idifferencen acmag=0.5
 ac lin 1 100 100
-let first_conductance = real(1/(v(xota.n1p)-v(xota.n1n)))*1e6
+let first_impedance = (v(xota.n1p)-v(xota.n1n))-ac1.first_gain*(v(gatep)-v(gaten))
+let first_conductance = real(1/first_impedance)*1e6
 set first_stage_conductance = $&first_conductance
-alter idifferencep acmag=0
-alter idifferencen acmag=0
-alter vopen dc=0
 echo "first_stage_gain_db = $first_stage_gain"
 echo "first_stage_net_us = $first_stage_conductance"
 
 * DIFFERENTIAL LOOP
+reset
 alter vdmtest acmag=1
 ac dec 20 10k 10g
 let voltage_ratio = -(v(topp)-v(topn))/(v(gatep)-v(gaten))
-alter vdmtest acmag=0
+reset
 alter ishuntp acmag=0.5
 alter ishuntn acmag=0.5
 ac dec 20 10k 10g
 let current_ratio = -(i(vreturnp)-i(vreturnn))/(i(vforwardp)-i(vforwardn))
 let dm = (ac3.voltage_ratio*current_ratio-1)/(ac3.voltage_ratio+current_ratio+2)
 wrdata loop_dm.txt dm
-alter ishuntp acmag=0
-alter ishuntn acmag=0
 
 * COMMON-MODE LOOP
+reset
 alter vcmtest acmag=1
 ac dec 20 10k 10g
 let voltage_ratio = -v(ctrlreturn)/v(ctrl)
-alter vcmtest acmag=0
+reset
 alter ictrlshunt acmag=1
 ac dec 20 10k 10g
 let current_ratio = -i(vctrlreturn)/i(vctrlforward)
 let cm = (ac5.voltage_ratio*current_ratio-1)/(ac5.voltage_ratio+current_ratio+2)
 wrdata loop_cm.txt cm
-alter ictrlshunt acmag=0
 
 * FIRST-STAGE COMMON-MODE LOOP
+reset
 alter vcm1test acmag=1
 ac dec 20 10k 10g
 let voltage_ratio = -v(cm1)/v(loadgate)
-alter vcm1test acmag=0
+reset
 alter icm1shunt acmag=1
 ac dec 20 10k 10g
 let current_ratio = -i(vcm1return)/i(vcm1forward)
 let cm1 = (ac7.voltage_ratio*current_ratio-1)/(ac7.voltage_ratio+current_ratio+2)
 wrdata loop_cm1.txt cm1
-alter icm1shunt acmag=0
 
-* INPUT COMMON MODE AT VCM +- 30 MV
-* The hold-phase input common mode moves by beta times the input's, about 23 mV either way. Each sweep
-* starts from the hold operating point and steps out, so that it converges by continuation.
-dc vshift 0 -0.023 -0.0023
-let pair_vds = v(xota.tail)-v(xota.n1p)
-let pair_vds_low = pair_vds[10]
-set pair_vds_low = $&pair_vds_low
-dc vshift 0 0.023 0.0023
-let pair_vds = v(xota.tail)-v(xota.n1p)
-let pair_vds_high = pair_vds[10]
-set pair_vds_high = $&pair_vds_high
-echo "pair_vds_low_v = $pair_vds_low"
-echo "pair_vds_high_v = $pair_vds_high"
+* INPUT PAIR HEADROOM
+let pair_vds_v = op1.v(xota.tail)-op1.v(xota.n1p)
+echo "pair_vds_v = $&pair_vds_v"
 .endc
 .end
