@@ -33,7 +33,7 @@ ilone loneb 0 pulse(0 100u 140n 1n 1n 40n 200n)
 .else
 
 * CELLS AS IN SH_CORE
-xbias vdd 0 iref low high bp bp7 bn vctrl vcmin bias
+xbias vdd 0 iref low high bp vctrl vcmin bias
 xclock low high ph1 ph1_b ph1e ph1e_b ph2 ph2_b reset reset_b vdd 0 clkgen
 xinputp inp botp ph1 ph1_b low low vdd 0 bootswitch
 xinputn inn botn ph1 ph1_b low low vdd 0 bootswitch

@@ -33,7 +33,7 @@ xloadn outn 0 load
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(vcm) v(clk) v(pd) v(ready) v(xdut.xcore.xota.n1p) v(xdut.xcore.xota.n1n) v(xdut.xcore.xota.s) v(xdut.xcore.xota.g) v(xdut.run) v(xdut.xcore.xflipp.gate) v(xdut.xcore.xflipp.top) v(xdut.xcore.xflipp.bottom) v(xdut.xcore.xflipp.link) v(xdut.xcore.xflipp.cascode) v(xdut.xcore.xflipp.close) v(xdut.xcore.xflipp.release) v(xdut.xcore.xflipp.open) v(xdut.xcore.xinputp.gate) v(xdut.xcore.xinputp.top) v(xdut.xcore.xinputp.bottom) v(xdut.xcore.xinputp.link) v(xdut.xcore.xinputp.cascode) v(xdut.xcore.xinputp.close) v(xdut.xcore.xinputp.release) v(xdut.xcore.xinputp.open) v(xdut.xcore.botp) v(inp) v(vdd)
+save v(outp) v(outn) v(vcm) v(clk) v(pd) v(ready) v(xdut.xcore.xota.n1p) v(xdut.xcore.xota.n1n) v(xdut.xcore.xota.s) v(xdut.xcore.xota.g) v(xdut.run) v(xdut.xcore.xflipp.gate) v(xdut.xcore.xflipp.top) v(xdut.xcore.xflipp.bottom) v(xdut.xcore.xflipp.link) v(xdut.xcore.xflipp.cascode) v(xdut.xcore.xflipp.close) v(xdut.xcore.xflipp.release) v(xdut.xcore.xflipp.open) v(xdut.xcore.xinputp.gate) v(xdut.xcore.xinputp.top) v(xdut.xcore.xinputp.bottom) v(xdut.xcore.xinputp.link) v(xdut.xcore.xinputp.cascode) v(xdut.xcore.xinputp.close) v(xdut.xcore.xinputp.release) v(xdut.xcore.xinputp.open) v(xdut.xcore.botp) v(inp) v(vdd) v(xdut.xcore.xcmfb.sense) v(xdut.xcore.xcmfb.ap) v(xdut.xcore.xcmfb.bp) v(xdut.xcore.xcmfb.an) v(xdut.xcore.xcmfb.bn)
 foreach moment 1n 51n 49n
   alterparam release = $moment
   reset
@@ -44,6 +44,7 @@ foreach moment 1n 51n 49n
   end
   wrdata wake_$moment v(outp) v(outn) v(vcm) v(clk) v(pd) v(ready) v(xdut.xcore.xota.n1p) v(xdut.xcore.xota.n1n) v(xdut.xcore.xota.s) v(xdut.xcore.xota.g) v(xdut.run)
   wrdata stress_$moment v(outp) v(xdut.xcore.xflipp.gate) v(xdut.xcore.xflipp.top) v(xdut.xcore.xflipp.bottom) v(xdut.xcore.xflipp.link) v(xdut.xcore.xflipp.cascode) v(xdut.xcore.xflipp.close) v(xdut.xcore.xflipp.release) v(xdut.xcore.xflipp.open) v(xdut.xcore.xinputp.gate) v(xdut.xcore.xinputp.top) v(xdut.xcore.xinputp.bottom) v(xdut.xcore.xinputp.link) v(xdut.xcore.xinputp.cascode) v(xdut.xcore.xinputp.close) v(xdut.xcore.xinputp.release) v(xdut.xcore.xinputp.open) v(xdut.xcore.botp) v(inp) v(vdd)
+  wrdata cmfb_$moment v(clk) v(pd) v(xdut.run) v(outp) v(outn) v(xdut.xcore.xcmfb.sense) v(xdut.xcore.xcmfb.ap) v(xdut.xcore.xcmfb.bp) v(xdut.xcore.xcmfb.an) v(xdut.xcore.xcmfb.bn)
   destroy all
 end
 .endc

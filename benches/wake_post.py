@@ -4,6 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from measure.cmfb import capacitor_change
 from measure.ramp import largest_excursion, ramp_tracking
 from measure.settle import ready_sample
 from measure.spectrum import falling_edges
@@ -15,6 +16,10 @@ RELEASES = ["1n", "51n", "49n"]
 DELAY = 40e-9
 STEADY_AFTER = 2
 LATE = 20e-9
+TRACK_END = 0.5e-9
+BEFORE_RELEASE = 1e-9
+PLATES = {"outp": "v(outp)", "outn": "v(outn)", "sense": "v(xdut.xcore.xcmfb.sense)", "ap": "v(xdut.xcore.xcmfb.ap)",
+          "bp": "v(xdut.xcore.xcmfb.bp)", "an": "v(xdut.xcore.xcmfb.an)", "bn": "v(xdut.xcore.xcmfb.bn)"}
 
 
 def one_release(path, vdd):
@@ -47,6 +52,25 @@ def one_release(path, vdd):
             data["v(xdut.xcore.xota.g)"][time > run[0]].min(), late)
 
 
+def cmfb_change(path, vdd):
+    """Largest CMFB capacitor changes from just before the release to the end of reset and of the first track phase."""
+    data = read_wrdata(path, ["v(clk)", "v(pd)", "v(xdut.run)", *PLATES.values()])
+    time = data["time"]
+    release = crossings(time, data["v(pd)"], vdd / 2, "falling")
+    if release.size != 1:
+        raise SystemExit(f"{path.name}: pd falls {release.size} times, once expected")
+    run = crossings(time, data["v(xdut.run)"], vdd / 2, "rising")
+    if run.size == 0:
+        raise SystemExit(f"{path.name}: run never rises")
+    edges = falling_edges(time, data["v(clk)"], vdd)
+    ends = edges[edges > run[0]]
+    if ends.size == 0:
+        raise SystemExit(f"{path.name}: no hold edge after run rises")
+    nets = {plate: data[column] for plate, column in PLATES.items()}
+    before = release[0] - BEFORE_RELEASE
+    return (capacitor_change(time, nets, before, run[0]), capacitor_change(time, nets, before, ends[0] - TRACK_END))
+
+
 def main():
     folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
     results = {moment: one_release(folder / f"wake_{moment}", vdd) for moment in RELEASES}
@@ -62,6 +86,12 @@ def main():
     print(f"largest device voltage {stress[0]:.4g} V on {stress[1]} {stress[2]}")
     print(f"device_max_v = {stress[0]:.5g}")
     print(f"ramp_excursion_mv = {max(result[3] for result in results.values()) * 1e3:.5g}")
+    changes = {moment: cmfb_change(folder / f"cmfb_{moment}", vdd) for moment in RELEASES}
+    for moment, (reset, track) in changes.items():
+        print(f"release at {moment}: CMFB capacitors move by at most {reset.volts * 1e3:.4g} mV ({reset.capacitor}) "
+              f"to the end of the reset configuration and {track.volts * 1e3:.4g} mV ({track.capacitor}) "
+              f"to the end of the first track phase")
+    print(f"cmfb_wake_change_mv = {max(abs(track.volts) for _, track in changes.values()) * 1e3:.5g}")
 
 
 if __name__ == "__main__":

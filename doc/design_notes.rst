@@ -112,6 +112,47 @@ Output common mode below vcm
   drives three quarters of the loads, which raises gm10. The error is now -15.7 mV at slow_hot and
   -5.5 mV at fast_hot (step, schematic).
 
+CMFB capacitors recharged at every wake-up
+------------------------------------------
+
+- Seen: the CMFB capacitors (C1, C2, C4 and C5 of cmfb) changed by 623 mV from the end of a track phase
+  at zero input to power-down (pd, cmfb_hold_error_mv, typical), and by 616 mV from just before the
+  release of pd to the end of the first track phase (wake, cmfb_wake_change_mv, typical).
+- Cause: in power-down the reset switches of cmfb join the sense node and the refresh plates to vctrl,
+  which bias M12 pulled to vdd. Every capacitor held vcm - vdd instead of vcm - vctrl_nom and was
+  recharged by about 0.6 V at each wake-up.
+- Fix: M12 now switches the gate of M11 to vdd in power-down, and M14 and M22 close M11's diode in
+  operation. A keeper holds vctrl instead. Three PMOS of M11's length at the kit's narrowest width in
+  series (M15 to M17) make a diode at M11's density at 0.34 uA. Its sink, turned on by pd alone (M18), is
+  30 um of NMOS in triode (M18 to M20) and 220 um of rhigh (R3), whose resistance falls when hot as the
+  NMOS mobility does. M21 opens M10 in power-down, so that M10's leakage, about 90 nA at fast_hot, does
+  not load the keeper. In operation the keeper widens M11 by 1 %.
+- Result, with the extracted ota_core (pd for the first two columns, wake for the last):
+
+  =========  ==================  ======  ===================
+  Corner     cmfb_hold_error_mv  idd_ua  cmfb_wake_change_mv
+  =========  ==================  ======  ===================
+  typical    1.1                 0.38    8.4
+  slow_cold  13.3                0.24
+  slow_hot   28.5                0.27
+  fast_hot   22.2                1.31    22.9
+  fast_cold  19.6                0.60
+  =========  ==================  ======  ===================
+
+  The hold error left is the keeper's. Its sink has no reference, so its current spans 0.2 to 0.55 uA
+  over the corners, and at M11's density Vsg moves about 0.1 V for a factor e in current. vctrl in
+  power-down sits 29 mV above vctrl_nom at slow_hot and 19 mV below it at fast_hot (pd,
+  keeper_error_mv). Of the 8.4 mV in wake at typical the keeper gives 0.4 mV. The outputs, which the
+  biased OTA holds 6.8 mV below vcm against the reset switches, give 6.8 mV, and the first track phase
+  the rest.
+- Cost: vctrl_nom moved by 2.8 mV at typical (pd, vctrl_track). Loop at typical printed the same outcm_v
+  (0.599 V) and cm_pm_deg (82.3 deg) before and after. idd_ua at fast_hot rose from 0.95 to 1.31 uA,
+  against 2 uA. pd now takes it in the last 1 us of 4 us of power-down after operation, and a run that
+  starts in power-down gives 1.30 uA.
+- With M14 alone, M11's gate floated whenever an iteration turned M14 off, and an operating point of the
+  loop bench's circuit at typical, started from scratch, did not converge. With M22 it converges, and
+  M19 and M20, whose gates sit on vdd, leave no node of bias floating in operation.
+
 Bootstrapped switch
 -------------------
 

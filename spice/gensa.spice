@@ -3,7 +3,7 @@
 .subckt sh_core vdd vss inp inn outp outn vcm iref clk pd bias_en precharge run
 
 * BIAS AND CLOCK PHASES
-xbias vdd vss iref pd bias_en bp bp7 bn vctrl vcmin bias
+xbias vdd vss iref pd bias_en bp vctrl vcmin bias
 xclock clk run ph1 ph1_b ph1e ph1e_b ph2 ph2_b reset reset_b vdd vss clkgen
 
 * INPUT SWITCHES

@@ -583,3 +583,54 @@ def test_largest_excursion_failures():
         largest_excursion(time, flat, flat, flat, 0, 200e-9)
     with pytest.raises(MeasureError):
         largest_excursion(time, flat, flat[:10], flat, 0, 50e-9)
+
+
+# CMFB CAPACITORS
+
+from measure.cmfb import capacitor_change
+
+
+def cmfb_plates(**steps):
+    """Plates at rest, each net in steps moving by its value at 100 ns."""
+    time = np.linspace(0, 200e-9, 201)
+    rest = {"outp": 0.6, "outn": 0.6, "sense": 0.58, "ap": 0.6, "bp": 0.58, "an": 0.6, "bn": 0.58}
+    return time, {net: level + steps.get(net, 0.0) * (time >= 100e-9) for net, level in rest.items()}
+
+
+def test_capacitor_change_known_sign_and_plate():
+    time, nets = cmfb_plates(sense=0.03, ap=0.01)
+    change = capacitor_change(time, nets, 50e-9, 150e-9)
+    assert change.volts == pytest.approx(-0.03) and change.capacitor == "C1"
+    time, nets = cmfb_plates(bn=-0.02)
+    assert capacitor_change(time, nets, 50e-9, 150e-9) == (pytest.approx(0.02), "C5")
+
+
+def test_capacitor_change_picks_the_largest_in_either_order():
+    time, nets = cmfb_plates(ap=-0.02, an=0.05)
+    assert capacitor_change(time, nets, 50e-9, 150e-9) == (pytest.approx(0.05), "C5")
+    time, nets = cmfb_plates(ap=0.05, an=-0.02)
+    assert capacitor_change(time, nets, 50e-9, 150e-9) == (pytest.approx(0.05), "C4")
+    time, nets = cmfb_plates(ap=0.02, an=-0.05)
+    assert capacitor_change(time, nets, 50e-9, 150e-9) == (pytest.approx(-0.05), "C5")
+
+
+def test_capacitor_change_reads_at_its_two_times():
+    time, nets = cmfb_plates(outp=0.04)
+    assert capacitor_change(time, nets, 110e-9, 190e-9).volts == pytest.approx(0.0, abs=1e-12)
+    assert capacitor_change(time, nets, 10e-9, 90e-9).volts == pytest.approx(0.0, abs=1e-12)
+    nets["outp"] = nets["outp"] + 0.1 * np.exp(-((time - 50e-9) / 5e-9) ** 2)
+    assert capacitor_change(time, nets, 10e-9, 150e-9).volts == pytest.approx(0.04, rel=1e-6)
+
+
+def test_capacitor_change_failures():
+    time, nets = cmfb_plates(sense=0.03)
+    with pytest.raises(MeasureError, match="not after"):
+        capacitor_change(time, nets, 150e-9, 50e-9)
+    with pytest.raises(MeasureError):
+        capacitor_change(time, nets, 50e-9, 250e-9)
+    with pytest.raises(MeasureError, match="bn"):
+        capacitor_change(time, {net: wave for net, wave in nets.items() if net != "bn"}, 50e-9, 150e-9)
+    with pytest.raises(MeasureError):
+        capacitor_change(time, {**nets, "ap": np.where(time > 120e-9, np.nan, nets["ap"])}, 50e-9, 150e-9)
+    with pytest.raises(MeasureError):
+        capacitor_change(time, {**nets, "outn": nets["outn"][:100]}, 50e-9, 150e-9)
