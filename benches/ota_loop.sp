@@ -68,6 +68,10 @@ bcm1series cm1inject cm1return v=v(cm1test)
 vcm1forward cm1inject loadgate 0
 icm1shunt 0 cm1return dc 0 ac 0
 
+* FIRST-STAGE TEST CURRENT
+idifferencep 0 xota.n1p dc 0 ac 0
+idifferencen xota.n1n 0 dc 0 ac 0
+
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(common)={vdd/2} v(xota.tail)={0.68*vdd}
 
 .control
@@ -77,29 +81,51 @@ op
 let outcm_v = (v(outp)+v(outn))/2
 print outcm_v v(xota.g) v(xota.n1p) v(xota.s)
 
+* EACH AC RUN FROM A FRESH CIRCUIT
+* After an ac run the next operating point starts from a bad state, so every ac run follows a reset.
+
+* FIRST STAGE AT 100 HZ
+* The stage regenerates when its net differential output conductance falls to zero. By superposition,
+* n1 = A1 v(inputs) + Z i, from the voltage injection and a test current at n1.
+reset
+alter vdmtest acmag=1
+ac lin 1 100 100
+let first_gain = (v(xota.n1p)-v(xota.n1n))/(v(gatep)-v(gaten))
+let first_gain_db = db(first_gain)
+set first_stage_gain = $&first_gain_db
+reset
+alter idifferencep acmag=0.5
+alter idifferencen acmag=0.5
+ac lin 1 100 100
+let first_impedance = (v(xota.n1p)-v(xota.n1n))-ac1.first_gain*(v(gatep)-v(gaten))
+let first_conductance = real(1/first_impedance)*1e6
+set first_stage_conductance = $&first_conductance
+echo "first_stage_gain_db = $first_stage_gain"
+echo "first_stage_net_us = $first_stage_conductance"
+
 * DIFFERENTIAL LOOP
+reset
 alter vdmtest acmag=1
 ac dec 20 10k 10g
 let voltage_ratio = -(v(topp)-v(topn))/(v(gatep)-v(gaten))
-alter vdmtest acmag=0
+reset
 alter ishuntp acmag=0.5
 alter ishuntn acmag=0.5
 ac dec 20 10k 10g
 let current_ratio = -(i(vreturnp)-i(vreturnn))/(i(vforwardp)-i(vforwardn))
-let dm = (ac1.voltage_ratio*current_ratio-1)/(ac1.voltage_ratio+current_ratio+2)
+let dm = (ac3.voltage_ratio*current_ratio-1)/(ac3.voltage_ratio+current_ratio+2)
 wrdata ota_loop_dm.txt dm
-alter ishuntp acmag=0
-alter ishuntn acmag=0
 
 * FIRST-STAGE COMMON-MODE LOOP
+reset
 alter vcm1test acmag=1
 ac dec 20 10k 10g
 let voltage_ratio = -v(cm1)/v(loadgate)
-alter vcm1test acmag=0
+reset
 alter icm1shunt acmag=1
 ac dec 20 10k 10g
 let current_ratio = -i(vcm1return)/i(vcm1forward)
-let cm1 = (ac3.voltage_ratio*current_ratio-1)/(ac3.voltage_ratio+current_ratio+2)
+let cm1 = (ac5.voltage_ratio*current_ratio-1)/(ac5.voltage_ratio+current_ratio+2)
 wrdata ota_loop_cm1.txt cm1
 .endc
 .end

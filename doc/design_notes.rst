@@ -111,6 +111,9 @@ Output common mode below vcm
   the first-stage load gate, so the mirrored loads carry what M6 sinks when ctrl equals vctrl. The CMFB
   drives three quarters of the loads, which raises gm10. The error is now -15.7 mV at slow_hot and
   -5.5 mV at fast_hot (step, schematic).
+- The CMFB sense capacitors went from 0.2 to 0.4 pF, twice the gate capacitance they drive. The
+  common-mode loop gain at typical rose from 10.3 to 13.9 dB (loop, extracted ota_core), and the
+  settling error at slow_hot went from 0.025 to 0.031 %.
 
 CMFB capacitors recharged at every wake-up
 ------------------------------------------
@@ -152,6 +155,17 @@ CMFB capacitors recharged at every wake-up
 - With M14 alone, M11's gate floated whenever an iteration turned M14 off, and an operating point of the
   loop bench's circuit at typical, started from scratch, did not converge. With M22 it converges, and
   M19 and M20, whose gates sit on vdd, leave no node of bias floating in operation.
+
+Third harmonic at slow_cold
+---------------------------
+
+- Seen: the sfdr row at slow_cold fell to 65.6 dB with the extracted core, against 75.7 dB at the worst
+  corner before the retuning. The spur is the third harmonic (bin 29 of the 64-sample record). Every
+  other corner gives 71 dB or more.
+- Cause, as far as it was run: the held sample at 40 ns still carries its settling error, which depends
+  on the size of the step through the slewing, so it is odd in the input. The step bench's settling
+  error is highest at slow_cold too (0.034 %).
+- Not mended: the row is met with 5.6 dB to spare, and the limit is 60 dB.
 
 Bootstrapped switch
 -------------------
@@ -201,6 +215,16 @@ Benches
 - The offset bench tested ready with ``>``, which ngspice's control language reads as a redirection
   into a file. The flag held the ready level and gated nothing. It uses ``gt`` now, and the bench
   stops with an error when the sample it reads is not flagged ready.
+- The loop bench now breaks its loops by series and shunt injection. Over mismatch, several of its
+  operating points fell into source stepping and the transient fallback and ran past the bench's time
+  limit. Two causes were found by running the decks step by step: every operating point after an ac run
+  started from a bad state, and the operating points at the input common mode shifted by 23 mV did not
+  converge at all in some samples. Each ac run now follows a reset, the shifted operating points were
+  dropped, and the first stage's figures come from superposition at 100 Hz instead of a second circuit
+  configuration. The six mismatch samples at fast_cold then took 54 s in all, with no fallback.
+- The 1 TOhm node shunt of the loop bench made its operating point fail in two of fourteen runs over
+  mismatch (slow_hot and fast_cold), and the loop bench converges at every corner without it, so it was
+  removed.
 - The wake bench's late tracking figure came out as NaN when no point lay 20 ns after S had risen, and
   a NaN could drop out of the worst over the three releases. It now fails instead. The tracking,
   excursion, slewing and output common-mode figures moved from the post scripts into ``measure/``, with
