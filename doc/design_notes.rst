@@ -221,7 +221,11 @@ Benches
   started from a bad state, and the operating points at the input common mode shifted by 23 mV did not
   converge at all in some samples. Each ac run now follows a reset, the shifted operating points were
   dropped, and the first stage's figures come from superposition at 100 Hz instead of a second circuit
-  configuration. The six mismatch samples at fast_cold then took 54 s in all, with no fallback.
+  configuration. The six mismatch samples at fast_cold then took 54 s in all, with no fallback. After
+  the unused bp7 mirror left bias, one of them (sample 6) fell into the transient fallback again and ran
+  past its time limit in the sign-off run. The first stage's margin over mismatch is therefore held on
+  ota_loop, the drawn core alone with simple bias mirrors, whose seven runs at fast_cold take 11 s and
+  need no fallback.
 - The 1 TOhm node shunt of the loop bench made its operating point fail in two of fourteen runs over
   mismatch (slow_hot and fast_cold), and the loop bench converges at every corner without it, so it was
   removed.

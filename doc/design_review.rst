@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before the first schematic by reviewers who had only the specification and the
 plan. A second review of the plan followed. This table keeps each finding, what we did about it, and the
-bench and figure that now cover it. Figures come from schematic runs of ``signoff run
-signoff/gensa.toml -j 8`` of 2026-12-25, on the circuit of this landing, unless the row names another.
+bench and figure that now cover it. Figures come from the runs ``signoff run signoff/gensa.toml -j 6``
+and ``signoff run signoff/ota_core.toml`` of 2026-12-25 on the circuit of this landing, with ota_core
+extracted from its layout and the other cells as schematics, unless the row names another run.
 
 First review
 ------------
@@ -22,47 +23,51 @@ First review
      - An NMOS Rc with its bulk on vss needed a gate above vdd at fast_hot.
      - serious
      - PMOS pair, NMOS second stage, PMOS Rc and Mrcr each in an n-well on its own source.
-     - loop prints ``vg_v``: V(G) is 0.131 to 0.170 V above vss over the five corners. ``phase_margin`` met.
+     - loop prints ``vg_v``: V(G) is 0.062 to 0.090 V above vss over the five corners, below the plan's
+       0.10 V since the NMOS are now 0.3 um long. The Ir sink runs at a fifth of the bias density from
+       its own diode, so it keeps its current there. ``phase_margin`` met, 80.7 to 95.2 degrees.
    * - 2
      - Rc had to pass I_tail/2 while slewing and left triode.
      - serious
-     - gm6 near 3.4 mS, Rc near 560 Ohm, Veff of Rc above I_tail Rc.
-     - step prints ``rc_vds_max_mv``, the largest Vds of Rc in the slewing window: 55 to 85 mV.
-       ``settle`` met.
+     - gm6 near 3 mS, Rc near 700 Ohm at slow_hot.
+     - step prints ``rc_vds_max_mv``, the largest Vds of Rc in the slewing window: 97 to 129 mV with the
+       200 uA tail. ``settle`` met, at most 0.034 %.
    * - 3
      - Noise above the loop crossover was left out of the budget.
      - serious
-     - Cs 2 pF, Cc 2.5 pF, 0.8 pF more on each output, flip-around switch under 70 Ohm.
-     - noise prints ``sampled_uvrms``, ``hold_uvrms`` and ``out_uvrms``: 74, 175 and 190 uV at typical,
+     - Cs 3 pF, Cc 2.5 pF, 0.8 pF more on each output, flip-around switch under 70 Ohm.
+     - noise prints ``sampled_uvrms``, ``hold_uvrms`` and ``out_uvrms``: 61, 162 and 173 uV at typical,
        85 C. ``noise`` met.
    * - 4
      - An NMOS pair left saturation at slow_cold.
      - serious
      - PMOS pair, vcm_in at 0.30 vdd, wide tail source.
-     - loop prints the pair's Vds - Vdsat with the input common mode 30 mV either side of vcm
-       (``pair_headroom_low_v``, ``pair_headroom_high_v``): at least 105 mV at slow_cold, 52 mV at
-       slow_hot. The loop bench holds this figure in place of the sample bench, since its operating
-       point takes a second where a transient takes a minute.
+     - loop prints the pair's Vds at the input common mode vcm (``pair_vds_v``). With the extracted core
+       the device's Vdsat can no longer be read, and the operating points at vcm +- 30 mV stopped
+       converging over mismatch, so the ends of the window are not measured now and stand open in the
+       pending list (input-common-mode-window). The sample row is met at every corner.
    * - 5
      - A CMFB on the first-stage loads made a positive common-mode loop.
      - serious
-     - The CMFB drives half of the second-stage PMOS loads. The first stage sets its own common mode.
-     - loop prints ``cm_dc_sign`` = 1 at every corner. ``cm_phase_margin`` met, 114 to 118 degrees.
+     - The CMFB drives three quarters of the second-stage PMOS loads. The first stage sets its own
+       common mode.
+     - loop prints ``cm_dc_sign`` = 1 at every corner. ``cm_phase_margin`` met, 77.7 to 86.2 degrees.
    * - 6
      - From bias_en to run every switch was off and the outputs drifted to a rail.
      - serious
      - Reset configuration until the first ph1: top plates at vcm_in, bottom plates and outputs at vcm,
        both OTA stages' differences cleared, CMFB sense at vctrl.
-     - wake prints ``ramp_excursion_mv`` (at most 269 mV, typical) and ``ramp_tracking_mv``: S leads
-       n1 by up to 324 mV for about 3 ns while the bias starts, and by at most 58 mV from 20 ns later
-       (``ramp_tracking_late_mv``).
+     - wake prints ``ramp_excursion_mv`` (at most 335 mV, fast_hot) and ``ramp_tracking_mv``: S leads
+       n1 by up to 298 mV for a few ns while the bias starts, and by at most 63 mV from 20 ns later
+       (``ramp_tracking_late_mv``, fast_cold). The excursion passes the plan's 0.3 V at typical and
+       at the fast corners; ``device_max_v`` stays at most 1.39 V (row 8).
    * - 7
      - A release just after a rising edge started with a stale ph2.
      - serious
      - Falling-edge synchroniser, precharge until the next rising edge, run on it, ready on the next
        hold edge.
      - wake releases pd just after each edge and 1 ns before a falling edge: ``ready_ns`` 339 ns.
-       ``wake_time`` met, ``wake_error`` met at every corner (at most 0.040 %, slow_hot).
+       ``wake_time`` met, ``wake_error`` met at every corner (at most 0.0060 %, slow_hot).
    * - 8
      - A flip-around gate reached 2.64 V during wake-up.
      - serious
@@ -73,23 +78,23 @@ First review
      - iref kept flowing in power-down, and G at vdd left one off device in a path.
      - serious
      - Series switch on iref, G pulled to vss.
-     - pd feeds iref from a PMOS mirror on vdd and counts its current (``iref_na``, 4 nA).
-       ``pd_current`` met, 0.84 uA at fast_hot.
+     - pd feeds iref from a PMOS mirror on vdd and counts its current (``iref_na``, 4.3 nA).
+       ``pd_current`` met, 1.19 uA at fast_hot with the CMFB keeper.
    * - 10
      - The M6 replica ran at another drain voltage.
      - minor
      - M6r is a diode at Vgs6. The residue is inside the zero budget.
-     - ``phase_margin`` at every corner, 86 to 92 degrees.
+     - ``phase_margin`` at every corner, 80.7 to 95.2 degrees.
    * - 11
      - The slewing budget used I_tail/Cc.
      - minor
      - I_tail/(2 Cc) per side, slewing within 40 ns.
-     - step prints ``slewing_ns`` (time to 90 % of the step): 12 ns at typical, 16 ns at slow_hot.
+     - step prints ``slewing_ns`` (time to 90 % of the step): 8.3 ns at typical, 11.0 ns at slow_hot.
    * - 12
      - The CI budget left out the faults and the model.
      - minor
      - Faults aim at short benches, sfdr timed first.
-     - .ci/run prints its wall time. One sfdr run takes about 2.5 minutes at typical (see README).
+     - .ci/run prints its wall time. The whole sign-off of gensa took 31 min on 6 cores (see README).
 
 Second review
 -------------
@@ -122,25 +127,115 @@ Second review
      - Settling and phase margin can be signed off on the schematic OTA.
      - serious
      - ota_core gets its own configuration of kind analog, and step and loop load its extracted netlist.
-     - Not built yet: the layout of ota_core is listed as open, and so are the rows it will bind.
+     - Built. ota_core is drawn, clean in DRC and LVS, and every bench of the whole circuit simulates
+       its extraction. ``settle`` (at most 0.034 %) and ``phase_margin`` (at least 80.7 degrees) are met
+       on it, and signoff/ota_core.toml holds ota_loop to 84.7 degrees or more.
    * - 4
      - The CMFB capacitors cannot hold their common-mode values in power-down as planned.
      - serious
      - The driven gates are cut from the sense node and pulled to vdd in power-down (cmfb M1 to M3).
        The capacitors then float and keep their charge, and the reset configuration restores them
        against vctrl before the first ph1.
-     - Still open and listed: no sub-microamp replica of vctrl holds them in power-down yet, and no row
-       reads their voltage.
+     - Fixed by the keeper of finding 13 below. The driven gates are still cut and pulled to vdd.
    * - 5
      - A fifth of the loads is too little to control the output common mode.
      - serious
-     - The CMFB drives half of the second-stage loads (M10, M11 equal to M7, M9).
+     - The CMFB drives three quarters of the second-stage loads (M10, M11 three times M7, M9).
      - loop prints ``cm_dc_gain_db`` (8.7 to 10.4 dB). step at slow_cold over four mismatch samples
        (``signoff sim signoff/gensa.toml step --corner slow_cold --samples 4``, run of 2026-12-25):
-       ``output_cm_error_mv`` from -27 to +23 mV, settling error 0.007 to 0.048 %. Fixed as the case
-       asks. Without mismatch the output common mode at the settle point still sits 8 mV below vcm at
-       slow_cold, 49 mV at typical and 86 mV at fast_hot, since a common-mode loop gain near 3 corrects
-       little of a systematic load imbalance. This is listed as open.
+       ``output_cm_error_mv`` from -27 to +23 mV, settling error 0.007 to 0.048 %. That run was on the
+       circuit of the first landing. The systematic part is now removed (finding 24 below).
+
+Review of the revised plan
+--------------------------
+
+The plan's new parts and the landed circuit were reviewed once more. These are the findings of that
+review that the corners, mismatch and layout work covers. Findings 14, 15, 17, 20, 26, 27 and 28 belong
+to the model, the sequencer's bench and the bootstrapped switch, and are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Bench and figure
+   * - 13
+     - The CMFB capacitors held vcm - vdd in power-down and were recharged by about 0.6 V at each wake-up.
+     - serious
+     - vctrl is no longer pulled to vdd. M11's gate is switched to vdd and a keeper of three PMOS at M11's
+       length, fed by a pd-enabled triode sink and rhigh, holds vctrl near vctrl_nom (bias M12 to M22).
+     - pd prints ``cmfb_hold_error_mv``: 22 mV at fast_hot (568 mV before), with ``idd_ua`` 1.19 uA.
+       Runs of pd at the other corners, on this circuit before the unused bp7 mirror left bias, gave
+       1.1 to 28.5 mV, the largest at slow_hot, where the keeper sits 29 mV above vctrl_nom (see the
+       design notes). wake prints ``cmfb_wake_change_mv``:
+       8.4 mV at typical, at most 22.9 mV (fast_hot).
+   * - 16
+     - Magic writes rhigh without EXTBlock and nSD, so the kit's DRC deck fails the drawn core.
+     - serious
+     - R1 and R2 are drawn with ``bar 0``. The layout script adds both layers over their bodies in the GDS.
+     - drc of signoff/ota_core.toml: no violation.
+   * - 18
+     - A release just before a falling edge gives the shortest sequence.
+     - minor
+     - Already in the wake bench.
+     - wake releases pd 1 ns before a falling edge among its three releases: ``ready_ns`` 339 ns,
+       ``ready_error_pct`` at most 0.0060 %.
+   * - 19
+     - With 0.4 V held when the clock stops, the hold error reads 200 mV with a perfect keeper.
+     - minor
+     - pd runs in operation with zero differential input and takes its reference at the end of a track
+       phase.
+     - pd prints ``cmfb_track_drift_mv`` (0.013 mV at fast_hot), the change over the last cycle before
+       power-down.
+   * - 21
+     - The wide-metal rule also bounds TopMetal2.
+     - minor
+     - The rule script measures TopMetal2 as well.
+     - ``make rules``: LU.b at most 6.52 um, 0.65 um beside wide Metal3, 0.70 um beside wide Metal5, no
+       wide TopMetal2 line.
+   * - 22
+     - The sample row missed at slow_hot (0.55 %) and at fast_hot with vdd at 1.08 V (0.63 %).
+     - serious
+     - Tail 200 uA, NMOS at 0.3 um, Cs 3 pF and a narrower pair against its Miller input capacitance.
+       The loop bench breaks its loops by series and shunt injection, since its old terminations
+       overstated the loop gain by about 3 dB.
+     - ``sample`` met at every corner, 0.14 to 0.33 %. loop prints ``dc_gain_db``: 51.3 to 57.5 dB,
+       held by the row ``hold_loop_gain``. The crossings are in doc/crossings.rst.
+   * - 23
+     - Settling had only a factor of 2 of margin before the layout added its capacitance.
+     - serious
+     - As 22. The slew rate and the crossover rose with the tail.
+     - ``settle`` on the extracted core at every corner: at most 0.034 % (slow_cold), so
+       ``settle_fine`` is met too. ``noise`` 173 uV.
+   * - 24
+     - The output common mode sat up to 86 mV below vcm with no mismatch, with a common-mode loop gain
+       of 8.7 to 10.5 dB.
+     - serious
+     - The gate of the mirrored loads comes from a slice of the second stage whose NMOS gate is the
+       first-stage load gate, so the loads carry what M6 sinks when ctrl equals vctrl. The CMFB drives
+       three quarters of the loads and its sense capacitors are 0.4 pF.
+     - step prints ``output_cm_error_mv``: at most 15.7 mV (slow_hot), and at most 16.2 mV over six
+       mismatch samples at slow_cold and fast_hot (rows ``output_common_mode`` and
+       ``output_common_mode_mismatch``). loop prints ``cm_dc_gain_db``: 12.9 to 16.1 dB.
+   * - 25
+     - The cross-coupled pair M19, M20 was sized without mismatch, and a sample at fast_cold could tip
+       the first stage into regeneration.
+     - serious
+     - M19 and M20 went from 0.63 to 0.56 um. From the operating point of the schematic core at
+       fast_cold, that takes the pair's share of the load conductance from 79 % to about 71 %.
+     - ota_loop over six mismatch samples at fast_cold (signoff/ota_core.toml): net differential output
+       conductance of the first stage 22.1 to 32.8 uS, where zero is regeneration (row
+       ``first_stage_margin_mismatch``), and loop gain 56.6 to 58.7 dB (``hold_loop_gain_mismatch``).
+   * - 29
+     - The first stage's own common-mode loop, R1 and R2 onto M3 and M4, had no stability figure.
+     - serious
+     - ota_core brings the loop out on two pins (cm1 and loadgate) that the top level joins, so the loop
+       bench breaks it there.
+     - loop prints ``cm1_pm_deg`` at every corner: 59.0 to 67.9 degrees (row
+       ``first_stage_cm_phase_margin``).
 
 Headroom against the device table
 ---------------------------------
@@ -148,7 +243,7 @@ Headroom against the device table
 The device table (``doc/devices.rst``) corrects the plan's headroom estimates. Short-channel thresholds
 spread from 0.27 to 0.48 V (NMOS) and 0.28 to 0.52 V (PMOS) over the corners, not 0.43 to 0.55 V, and
 long NMOS reach down to 0.07 V at fast_hot. The figures that matter, from schematic runs of the loop
-bench:
+bench with the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -160,16 +255,16 @@ bench:
      - Measured, fast_hot
    * - V(G) above vss
      - at least 0.10 V
-     - 0.131 V
-     - 0.161 V
-     - 0.170 V
-   * - Pair Vds - Vdsat, input common mode at vcm - 30 mV
+     - 0.064 V
+     - 0.090 V
+     - 0.088 V
+   * - Pair Vds, input common mode at vcm
      - not given
-     - 105 mV
-     - 52 mV
-     - 129 mV
-   * - Tail Vds - Vdsat, input common mode at vcm + 30 mV
-     - not given
-     - 89 mV
-     - 91 mV
-     - 334 mV
+     - 366 mV
+     - 370 mV
+     - 447 mV
+   * - V(S) above the first-stage level n1
+     - 0 V
+     - 22 mV
+     - 20 mV
+     - 17 mV

@@ -24,35 +24,61 @@ compensation zero follows gm6 across corners and while the bias ramps up out of 
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells as xschem netlists, with junction areas and
-estimated wire loads), in the sign-off run `signoff run signoff/gensa.toml -j 8` of 2026-12-25 on the
-circuit of this commit (`build/signoff/gensa/spec/table.md`, ending SIGNOFF OPEN). No layout exists yet.
+The figures below come from two sign-off runs of 2026-12-25 on the circuit of this commit:
+`signoff run signoff/gensa.toml -j 6` (the whole circuit, `build/signoff/gensa/spec/table.md`) and
+`signoff run signoff/ota_core.toml` (the drawn core alone, ending SIGNOFF PASS). In every bench of the
+whole circuit ota_core is its extracted layout (Magic, capacitance only) and every other cell is its
+schematic, with junction areas and estimated wire loads. signoff labels such mixed runs "schematic", so
+the column below says which part is drawn.
+
+| Row | Limit | Figure | Corner of the figure | Netlist |
+|---|---|---|---|---|
+| Held sample against input, typical | at most 0.5 % | 0.22 % | typical | extracted ota_core |
+| Held sample against input, every corner | at most 0.5 % | 0.33 % | slow_hot; 0.14 to 0.33 % | extracted ota_core |
+| Settling at 40 ns, 1 V differential step | at most 0.1 % | 0.034 % | slow_cold; 0.019 % at typical | extracted ota_core |
+| Phase margin, hold loop | at least 60 deg | 80.7 deg | fast_hot; 80.7 to 95.2 deg | extracted ota_core |
+| Phase margin, ota_core alone in its hold network | at least 60 deg | 84.7 deg | fast_hot; 84.7 to 100.0 deg | extracted ota_core |
+| Common-mode loop phase margin | at least 45 deg | 77.7 deg | fast_cold | extracted ota_core |
+| SFDR, 64 samples, 4.84375 MHz | at least 60 dB | 65.7 dB | slow_cold; 73.8 dB at typical | extracted ota_core |
+| SFDR over 6 mismatch samples | at least 60 dB | 74.3 dB | typical, sample 1; 74.3 to 79.5 dB | extracted ota_core |
+| Wake-up to the first ready sample | at most 500 ns | 339 ns | every corner | extracted ota_core |
+| Error of the first ready sample | at most 0.1 % | 0.0060 % | slow_hot | extracted ota_core |
+| Active power at 10 MS/s | at most 2.8 mW | 1.41 mW | typical | extracted ota_core |
+| Power-down current | at most 2 uA | 1.19 uA | fast_hot | extracted ota_core |
+| Output noise, estimate from .noise | at most 200 uV | 173 uV | typical, 85 C | extracted ota_core |
+| Offset before trim, sigma of 20 samples | no limit | 2.5 mV | typical | extracted ota_core |
+| Settling at 40 ns, stretch bar | at most 0.05 % | 0.034 % | slow_cold | extracted ota_core |
+
+Rows of our own configuration, which the review of the plan asked for:
 
 | Row | Limit | Figure | Corner of the figure |
 |---|---|---|---|
-| Held sample against input, typical | at most 0.5 % | 0.30 % | typical |
-| Held sample against input, every corner | at most 0.5 % | 0.55 % (open) | slow_hot; 0.18 to 0.55 % |
-| Settling at 40 ns, 1 V differential step | at most 0.1 % | 0.050 % | slow_hot; 0.0064 % at typical |
-| Phase margin, hold loop | at least 60 deg | 86.0 deg | slow_hot; 86.0 to 91.7 deg |
-| Common-mode loop phase margin | at least 45 deg | 113.6 deg | slow_cold |
-| SFDR, 64 samples, 4.84375 MHz | at least 60 dB | 75.7 dB | fast_hot; 76.8 dB at typical |
-| SFDR over 6 mismatch samples | at least 60 dB | 74.7 dB | typical, sample 4; 74.7 to 80.5 dB |
-| Wake-up to the first ready sample | at most 500 ns | 339 ns | every corner |
-| Error of the first ready sample | at most 0.1 % | 0.040 % | slow_hot; 0.012 % at typical |
-| Active power at 10 MS/s | at most 2.8 mW | 1.35 mW | typical |
-| Power-down current | at most 2 uA | 0.84 uA | fast_hot |
-| Output noise, estimate from .noise | at most 200 uV | 190 uV | typical, 85 C |
-| Offset before trim, sigma of 20 samples | no limit | 3.9 mV | typical |
+| Hold-loop gain at 10 kHz | at least 50 dB | 51.3 dB | slow_hot; 51.3 to 57.5 dB |
+| First stage's own common-mode loop, phase margin | at least 45 deg | 59.0 deg | slow_cold; 59.0 to 67.9 deg |
+| Output common mode 40 ns into hold, magnitude | at most 30 mV | 15.7 mV | slow_hot |
+| The same over 6 mismatch samples | at most 30 mV | 16.2 mV | slow_cold, sample 3 (slow_cold and fast_hot run) |
+| First stage's net output conductance over 6 mismatch samples | at least 10 uS | 22.1 uS | fast_cold, sample 6 (ota_core alone) |
+| Hold-loop gain of ota_core alone over 6 mismatch samples | at least 50 dB | 56.6 dB | fast_cold, sample 2 |
+| Held sample at ff, 85 C and vdd 1.08 V, a crossing | at most 0.5 % | 0.34 % | from `make crossings` on this circuit (doc/crossings.rst) |
+
+The drawn core, from `make layout` and `make layout-plot` on this commit: 146.0 by 111.8 um, clean in the
+kit's DRC deck and matched by netgen. Our own rule script (`make rules`) measured the largest distance
+from N+ outside a well to a substrate tie at 6.52 um (LU.b, 20 um) and the smallest space beside a wide
+line at 0.65 um on Metal3 and 0.70 um on Metal5. Metal1, Metal2 and Metal4 have wide lines with no
+neighbour within 2 um, and TopMetal2 has no wide line.
+
+![ota_core layout](doc/ota_core_layout.png)
 
 The tracked Rc through the bias ramp, from `make plots` on this commit, which runs the wake bench at
 typical (pd released at 51 ns). V(n1) - V(G) follows V(S) - V(G).
 
 ![V(S), V(n1) and V(G) through wake-up](doc/wake_ramp.png)
 
-The open rows stand in `signoff/pending` with their figures and reasons, together with the parts not
-built yet: the real-number model, the sequencer's bench and flow, the layout of ota_core and the planted
-faults. Design failures and their fixes are in `doc/design_notes.rst`, the review of the plan in
-`doc/design_review.rst`, and the device thresholds in `doc/devices.rst`.
+The open rows stand in `signoff/pending` with their reasons, together with the parts not built yet: the
+real-number model, the sequencer's bench and flow, two of the planted faults, and the pd bench at one
+crossing, where it stops on a numerical error. The crossings of the
+corners are in `doc/crossings.rst`, design failures and their fixes in `doc/design_notes.rst`, the review
+of the plan in `doc/design_review.rst`, and the device thresholds in `doc/devices.rst`.
 
 ## Use
 
@@ -72,10 +98,9 @@ make test
 runs the tests, then `signoff run` on each configuration in `signoff/`. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-One sfdr run (7 us of the whole circuit) takes about 2.5 minutes at typical, measured on the 8-core
-machine of this project with seven sfdr runs side by side (`signoff sim signoff/gensa.toml sfdr --corner
-typical -j 7`, 2 min 35 s of wall time). The whole sign-off, every bench at the five corners and the
-mismatch samples, took 9 min 12 s of wall time on 8 cores.
+The whole sign-off of gensa, every bench at the five corners with the extracted core, the mismatch
+samples and the planted fault, took 31 min of wall time on 6 of the 8 cores of this project's machine
+(the run above), while other runs used the remaining two.
 
 ## Layout of the repository
 
@@ -87,9 +112,13 @@ mismatch samples, took 9 min 12 s of wall time on 8 cores.
 | `benches/` | ngspice decks, their post scripts and the shared fixture |
 | `measure/` | measurements (SFDR, phase margin, settling, slewing, output common mode, wake-up ramp, noise, device stress), tested in `tests/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `layout/ota_core.tcl` | the Magic script that draws ota_core (`make layout`, into `build/layout/`) |
+| `measure/layout_rules.py` | LU.b and wide-metal spacing on a drawn GDS (`make rules`) |
+| `scripts/crossings.py`, `scripts/crossings.toml` | the crossings of the corners, outside CI (`make crossings`) |
+| `tests/faults/` | planted faults, each applied by `signoff` to a copy |
 | `scripts/device_table.py` | writes `doc/devices.rst` (`make devices`) |
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang, Python 3 with numpy, scipy and
-pytest (`requirements.txt`), GNU make and `signoff`. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
+ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayout, Yosys with read_slang, Python 3
+with numpy, scipy, pytest, matplotlib and the klayout module (`requirements.txt`), GNU make and `signoff`. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
