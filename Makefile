@@ -37,7 +37,7 @@ devices:
 plots: netlists logic
 	signoff sim signoff/gensa.toml wake --corner typical
 	$(PYTHON) scripts/plot_wake.py build/signoff/gensa.sim.wake/spec/wake/typical/wake_51n doc/wake_ramp.png \
-	  --title "wake bench, typical, pd released at 51 ns, schematic (make plots)"
+	  --title "wake bench, typical, pd released at 51 ns, extracted ota_core (make plots)"
 
 # CROSSINGS
 # Shortest bench of each block at the crossings of the corners, outside CI
