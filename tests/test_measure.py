@@ -252,6 +252,19 @@ def test_phase_margin_from_spice(tmp_path):
     assert result.dc_sign == 1
 
 
+def test_series_and_shunt_injection_from_spice(tmp_path):
+    # The combination in the loop benches, on a loop whose break point is loaded on both sides
+    ngspice(CASES / "loaded_loop.sp", tmp_path)
+    data = read_wrdata(tmp_path / "loaded_loop.txt", ["ratio"])
+    a0, r1, c1, r2, c2, rin = 1000, 1e3, 159.1549e-9, 10e3, 9.947184e-12, 20e3
+    s = 2j * np.pi * data["frequency"]
+    exact = a0 / (1 + s * r1 * c1) / (1 + s * r2 * c2) * rin / (rin + r2 / (1 + s * r2 * c2))
+    assert np.allclose(data["ratio"], exact, rtol=1e-3)
+    unloaded = a0 / (1 + s * r1 * c1) / (1 + s * r2 * c2)
+    assert abs(data["ratio"][0]) == pytest.approx(a0 * 2 / 3, rel=1e-3)
+    assert not np.allclose(data["ratio"], unloaded, rtol=0.1)
+
+
 def test_phase_margin_failures():
     freq = np.logspace(0, 6, 61)
     s = 2j * np.pi * freq
