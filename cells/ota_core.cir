@@ -6,9 +6,9 @@ M5 tail bp vdd vdd sg13_lv_pmos w=320u l=0.5u ng=40 ; tail 200 uA for slew rate 
 M1 n1p inp tail tail sg13_lv_pmos w=60u l=0.5u ng=12 ; moderate inversion, narrow to keep the Miller input capacitance small
 M2 n1n inn tail tail sg13_lv_pmos w=60u l=0.5u ng=12 ; matched to M1
 * FIRST-STAGE LOADS
-M3 n1p loadgate vss vss sg13_lv_nmos w=9.3u l=0.3u ng=2 ; with M19, density of M6, so n1 sits at S
+M3 n1p loadgate vss vss sg13_lv_nmos w=9.3u l=0.3u ng=2 ; with M19, density of M6, so n1 sits near S (17 to 22 mV below it in loop)
 M4 n1n loadgate vss vss sg13_lv_nmos w=9.3u l=0.3u ng=2 ; matched to M3
-M19 n1p n1n vss vss sg13_lv_nmos w=0.56u l=0.3u ng=1 ; cross-coupled, cancels 55 to 70% of the load conductance over the corners
+M19 n1p n1n vss vss sg13_lv_nmos w=0.56u l=0.3u ng=1 ; cross-coupled, about 71 % of the load conductance at fast_cold, its largest share
 M20 n1n n1p vss vss sg13_lv_nmos w=0.56u l=0.3u ng=1 ; matched to M19
 R1 n1p cm1 rhigh w=0.5u l=60u ; common-mode sense, far above ro1
 R2 n1n cm1 rhigh w=0.5u l=60u ; matched to R1
@@ -34,7 +34,7 @@ C6 zn outn cap_cmim w=40.8u l=40.8u ; matched to C5
 M14 s bp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 ; 40 uA, feeds M15 and Mrcr
 M15 s s vss vss sg13_lv_nmos w=3u l=0.3u ng=1 ; M6r, one finger of M6 at 30 uA
 M16 g g s s sg13_lv_pmos w=20u l=0.3u ng=4 ; Mrcr, Vsg of Rc at Ir 10 uA
-M17 g sink vss vss sg13_lv_nmos w=40u l=1u ng=8 ; Ir sink at low density, saturated with G near 0.07 V
+M17 g sink vss vss sg13_lv_nmos w=40u l=1u ng=8 ; Ir sink at low density, so Ir holds within about 20 % with G near 0.07 V, at the edge of saturation
 M18 g pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds G at vss in power-down
 M29 sink bp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; Ir of 10 uA, four mirror units
 M30 sink sink vss vss sg13_lv_nmos w=40u l=1u ng=8 ; diode for M17
