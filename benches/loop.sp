@@ -1,5 +1,6 @@
 * GENSA loop: hold-mode return ratios, differential loop broken at the OTA inputs, common-mode loop at ctrl
 .include fixture.spice
+.include ../build/wake_sequencer.spice
 .param vdd=1.2
 .param boost=1 part=1
 
@@ -30,6 +31,28 @@ xlone vcm loneb loneon loneon_b loneprecharge low vdd 0 bootswitch
 xlonecap loneb 0 cap_cmim w=36.5u l=36.5u
 ilone loneb 0 pulse(0 100u 140n 1n 1n 40n 200n)
 
+.elseif (part == 3)
+
+* SETTLED HOLD OF THE WHOLE CIRCUIT
+* The clock stops low after the first hold edge at 350 ns, so the circuit holds a zero sample to the end.
+vclock clocksource 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n 4)
+rclock clocksource clk 100
+vpd pdsource 0 pwl(0 {vdd} 55n {vdd} 56n 0)
+rpd pdsource pd 1k
+xsequencer clk pd bias_en precharge run ready vdd 0 wake_sequencer
+xbias vdd 0 iref pd bias_en bp vctrl vcmin bias
+xclock clk run ph1 ph1_b ph1e ph1e_b ph2 ph2_b reset reset_b vdd 0 clkgen
+xinputp inp botp ph1 ph1_b precharge pd vdd 0 bootswitch
+xinputn inn botn ph1 ph1_b precharge pd vdd 0 bootswitch
+xflipp outp botp ph2 ph2_b precharge pd vdd 0 bootswitch
+xflipn outn botn ph2 ph2_b precharge pd vdd 0 bootswitch
+xsampler vdd 0 topp topn botp botn outp outn vcmin vcm ph1 ph1_b ph1e reset reset_b sampler
+vota vdd vddota 0
+xota vddota 0 topn topp outp outn ctrl bp vctrl pd bias_en ph1 ph1_b reset reset_b cm1 cm1 ota_core
+xcmfb vdd 0 outp outn ctrl vcm vctrl ph1 ph1_b ph2 ph2_b reset reset_b pd bias_en cmfb
+xloadp outp 0 load
+xloadn outn 0 load
+
 .else
 
 * CELLS AS IN SH_CORE
@@ -40,7 +63,8 @@ xinputn inn botn ph1 ph1_b low low vdd 0 bootswitch
 xflipp outp botp ph2 ph2_b low low vdd 0 bootswitch
 xflipn outn botn ph2 ph2_b low low vdd 0 bootswitch
 xsampler vdd 0 topp topn botp botn outp outn vcmin vcm ph1 ph1_b ph1e reset reset_b sampler
-xota vdd 0 gaten gatep outp outn ctrl bp vctrl low high ph1 ph1_b reset reset_b cm1 loadgate ota_core
+vota vdd vddota 0
+xota vddota 0 gaten gatep outp outn ctrl bp vctrl low high ph1 ph1_b reset reset_b cm1 loadgate ota_core
 xcmfb vdd 0 outp outn ctrlreturn vcm vctrl ph1 ph1_b ph2 ph2_b reset reset_b low high cmfb
 xloadp outp 0 load
 xloadn outn 0 load
@@ -131,12 +155,27 @@ meas tran drop_during find drop at=165n
 let ron_tran_ohm = (drop_during-drop_before)/100u
 set boost_value = $&boost_v
 set ron_tran_value = $&ron_tran_ohm
+
+* CORE CURRENT IN A SETTLED HOLD
+* ota_core has one supply pin, and its extracted devices carry no stable names, so the tail, both
+* second stages and the replica are compared as the one current that they draw together.
+alterparam part=3
+reset
+save i(vota) v(ctrl) v(outp) v(outn) v(vcm) v(ph2)
+tran 0.2n 950n
+meas tran ota_tran_a avg i(vota) from=900n to=950n
+meas tran ctrl_tran_v avg v(ctrl) from=900n to=950n
+meas tran ph2_end find v(ph2) at=950n
+set ota_tran_value = $&ota_tran_a
+set ctrl_tran_value = $&ctrl_tran_v
+set ph2_end_value = $&ph2_end
 alterparam boost=$boost_value
 alterparam part=2
 reset
 
 save all @n.xflipp.xm1.nsg13_lv_nmos[gds]
 op
+set opplot = $curplot
 let vg_v = v(xota.g)
 let ron_op_ohm = 1/@n.xflipp.xm1.nsg13_lv_nmos[gds]
 let offset_v = v(outp)-v(outn)
@@ -144,10 +183,16 @@ let outcm_v = (v(outp)+v(outn))/2
 let s_minus_n1_mv = (v(xota.s)-(v(xota.n1p)+v(xota.n1n))/2)*1e3
 let boost_v = $boost_value
 let ron_tran_ohm = $ron_tran_value
-print boost_v ron_tran_ohm ron_op_ohm vg_v offset_v outcm_v s_minus_n1_mv
-wrdata loop_op.txt ron_op_ohm ron_tran_ohm boost_v vg_v
+let ota_op_ua = i(vota)*1e6
+let ota_tran_ua = $ota_tran_value*1e6
+let ctrl_op_v = v(ctrl)
+let ctrl_tran_v = $ctrl_tran_value
+let ph2_end_v = $ph2_end_value
+print boost_v ron_tran_ohm ron_op_ohm vg_v offset_v outcm_v s_minus_n1_mv ota_op_ua ota_tran_ua ctrl_op_v ctrl_tran_v
+wrdata loop_op.txt ron_op_ohm ron_tran_ohm boost_v vg_v ota_op_ua ota_tran_ua ctrl_op_v ctrl_tran_v ph2_end_v
 
 * EACH AC RUN FROM A FRESH CIRCUIT
+* Plots are named from curplot, since the earlier transients and measures shift ngspice's numbering.
 * After an ac run the next operating point starts from a state that sends it into source stepping and
 * the transient fallback, so every ac run follows a reset and sets its own sources again.
 * FIRST STAGE AT 100 HZ
@@ -159,12 +204,13 @@ alter vdmtest acmag=1
 ac lin 1 100 100
 let first_gain = (v(xota.n1p)-v(xota.n1n))/(v(gatep)-v(gaten))
 let first_gain_db = db(first_gain)
+set gainplot = $curplot
 set first_stage_gain = $&first_gain_db
 reset
 alter idifferencep acmag=0.5
 alter idifferencen acmag=0.5
 ac lin 1 100 100
-let first_impedance = (v(xota.n1p)-v(xota.n1n))-ac1.first_gain*(v(gatep)-v(gaten))
+let first_impedance = (v(xota.n1p)-v(xota.n1n))-{$gainplot}.first_gain*(v(gatep)-v(gaten))
 let first_conductance = real(1/first_impedance)*1e6
 set first_stage_conductance = $&first_conductance
 echo "first_stage_gain_db = $first_stage_gain"
@@ -175,12 +221,13 @@ reset
 alter vdmtest acmag=1
 ac dec 20 10k 10g
 let voltage_ratio = -(v(topp)-v(topn))/(v(gatep)-v(gaten))
+set dmplot = $curplot
 reset
 alter ishuntp acmag=0.5
 alter ishuntn acmag=0.5
 ac dec 20 10k 10g
 let current_ratio = -(i(vreturnp)-i(vreturnn))/(i(vforwardp)-i(vforwardn))
-let dm = (ac3.voltage_ratio*current_ratio-1)/(ac3.voltage_ratio+current_ratio+2)
+let dm = ({$dmplot}.voltage_ratio*current_ratio-1)/({$dmplot}.voltage_ratio+current_ratio+2)
 wrdata loop_dm.txt dm
 
 * COMMON-MODE LOOP
@@ -188,11 +235,12 @@ reset
 alter vcmtest acmag=1
 ac dec 20 10k 10g
 let voltage_ratio = -v(ctrlreturn)/v(ctrl)
+set cmplot = $curplot
 reset
 alter ictrlshunt acmag=1
 ac dec 20 10k 10g
 let current_ratio = -i(vctrlreturn)/i(vctrlforward)
-let cm = (ac5.voltage_ratio*current_ratio-1)/(ac5.voltage_ratio+current_ratio+2)
+let cm = ({$cmplot}.voltage_ratio*current_ratio-1)/({$cmplot}.voltage_ratio+current_ratio+2)
 wrdata loop_cm.txt cm
 
 * FIRST-STAGE COMMON-MODE LOOP
@@ -200,15 +248,16 @@ reset
 alter vcm1test acmag=1
 ac dec 20 10k 10g
 let voltage_ratio = -v(cm1)/v(loadgate)
+set cm1plot = $curplot
 reset
 alter icm1shunt acmag=1
 ac dec 20 10k 10g
 let current_ratio = -i(vcm1return)/i(vcm1forward)
-let cm1 = (ac7.voltage_ratio*current_ratio-1)/(ac7.voltage_ratio+current_ratio+2)
+let cm1 = ({$cm1plot}.voltage_ratio*current_ratio-1)/({$cm1plot}.voltage_ratio+current_ratio+2)
 wrdata loop_cm1.txt cm1
 
 * INPUT PAIR HEADROOM
-let pair_vds_v = op1.v(xota.tail)-op1.v(xota.n1p)
+let pair_vds_v = {$opplot}.v(xota.tail)-{$opplot}.v(xota.n1p)
 echo "pair_vds_v = $&pair_vds_v"
 .endc
 .end

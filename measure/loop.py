@@ -52,3 +52,13 @@ def phase_margin(freq, ratio):
     angle = phase[i] + fraction * (phase[i + 1] - phase[i])
     dc_sign = 1 if ratio[0].real > 0 else -1
     return LoopResult(float(180 + np.degrees(angle)), unity, dc_sign)
+
+
+def relative_change(operating, settled, name="current"):
+    """Change of an operating-point value against its settled transient value, as a fraction."""
+    operating, settled = float(operating), float(settled)
+    if not (np.isfinite(operating) and np.isfinite(settled)):
+        raise MeasureError(f"{name}: not a number (operating point {operating}, transient {settled})")
+    if operating <= 0 or settled <= 0:
+        raise MeasureError(f"{name}: not positive (operating point {operating:.4g}, transient {settled:.4g})")
+    return (operating - settled) / settled

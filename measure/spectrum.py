@@ -60,3 +60,8 @@ def held_samples(time, value, edges, delay):
 def falling_edges(time, clock, vdd):
     """Falling edge times of a clock waveform at vdd/2."""
     return crossings(time, clock, vdd / 2, "falling")
+
+
+def rising_edges(time, clock, vdd):
+    """Rising edge times of a clock waveform at vdd/2."""
+    return crossings(time, clock, vdd / 2, "rising")

@@ -10,7 +10,7 @@ import pytest
 from measure.loop import phase_margin, return_ratio
 from measure.noise import integrated_rms, root_sum_square
 from measure.settle import ready_sample, settling_error_pct, worst_settling
-from measure.spectrum import falling_edges, held_samples, sfdr_db
+from measure.spectrum import falling_edges, held_samples, rising_edges, sfdr_db
 from measure.waveform import MeasureError, crossings
 from measure.wrdata import WrdataError, read_wrdata
 
@@ -193,6 +193,7 @@ def test_falling_edges():
     assert np.allclose(edges, [50.5e-9, 150.5e-9, 250.5e-9], rtol=0, atol=1e-15)
     assert np.allclose(crossings(time, clock, 0.6, "rising"), [100.5e-9, 200.5e-9], rtol=0, atol=1e-15)
     assert crossings(time, clock, 0.6, "both").size == 5
+    assert np.allclose(rising_edges(time, clock, 1.2), [100.5e-9, 200.5e-9], rtol=0, atol=1e-15)
 
 
 # LOOP
@@ -647,3 +648,45 @@ def test_capacitor_change_failures():
         capacitor_change(time, {**nets, "ap": np.where(time > 120e-9, np.nan, nets["ap"])}, 50e-9, 150e-9)
     with pytest.raises(MeasureError):
         capacitor_change(time, {**nets, "outn": nets["outn"][:100]}, 50e-9, 150e-9)
+
+
+# CORE CURRENT AGAINST THE TRANSIENT
+from measure.loop import relative_change
+
+
+def test_relative_change_sign_and_size():
+    assert relative_change(105.0, 100.0) == pytest.approx(0.05)
+    assert relative_change(100.0, 105.0) == pytest.approx(-5 / 105)
+    assert relative_change(200.0, 100.0) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("operating, settled", [(float("nan"), 1.0), (1.0, float("inf")), (0.0, 1.0), (1.0, -1.0)])
+def test_relative_change_refuses_bad_values(operating, settled):
+    with pytest.raises(MeasureError):
+        relative_change(operating, settled)
+
+
+# JUNCTION CHARGE AT CLOCK EDGES
+from measure.stress import charge_per_edge
+
+
+def test_charge_per_edge_known_pulses():
+    time = np.linspace(0, 40e-9, 4001)
+    current = np.zeros_like(time)
+    current[(time >= 5e-9) & (time <= 7e-9)] = 1e-6
+    current[(time >= 25e-9) & (time <= 26e-9)] = 1e-6
+    edges = [0, 10e-9, 20e-9, 30e-9, 40e-9]
+    assert charge_per_edge(time, current, edges) == pytest.approx(2e-15, rel=0.02)
+    assert charge_per_edge(time, current[::-1], edges) == pytest.approx(2e-15, rel=0.02)
+
+
+def test_charge_per_edge_ignores_reverse_leakage():
+    time = np.linspace(0, 20e-9, 2001)
+    current = np.full_like(time, -1e-6)
+    assert charge_per_edge(time, current, [0, 10e-9, 20e-9]) == 0.0
+
+
+@pytest.mark.parametrize("current, edges", [(np.full(5, np.nan), [0, 1]), (np.zeros(4), [0, 1]), (np.zeros(5), [0.5])])
+def test_charge_per_edge_refuses_bad_input(current, edges):
+    with pytest.raises(MeasureError):
+        charge_per_edge(np.linspace(0, 1, 5), current, edges)
