@@ -30,8 +30,6 @@ xdut vdd 0 inp inn outp outn vcm iref clk pd ready gensa
 xloadp outp 0 load
 xloadn outn 0 load
 
-* A looser tolerance keeps the fourteen track phases within the CPU budget.
-.option reltol=5e-4
 
 .control
 save i(vdd) i(vmeter) v(outp) v(outn) v(xdut.xcore.xcmfb.sense) v(xdut.xcore.xcmfb.ap) v(xdut.xcore.xcmfb.bp) v(xdut.xcore.xcmfb.an) v(xdut.xcore.xcmfb.bn) v(xdut.xcore.vctrl)

@@ -233,3 +233,11 @@ Benches
   a NaN could drop out of the worst over the three releases. It now fails instead. The tracking,
   excursion, slewing and output common-mode figures moved from the post scripts into ``measure/``, with
   tests.
+- The pd bench stopped at "timestep too small" on the gate of the bench reference mirror at ff, -40 C,
+  1.32 V with wcs passives, a crossing of the corners. Its deck had loosened reltol to 5e-4 for CPU.
+  With the project's 1e-4 it finishes there (``signoff sim scripts/crossings.toml pd --corner
+  fast_slow_passives``, run of 2026-12-25: 0.46 uA) and gives the same 1.19 uA at fast_hot, in about
+  2 min a corner.
+- The loop bench's plots were named by ngspice's numbering (ac1, ac3 and so on). A transient added in
+  front of the ac runs shifted the numbering by one and the bench read empty vectors. The plots are now
+  named from ``curplot`` when each is made.
