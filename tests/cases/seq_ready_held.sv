@@ -1,0 +1,40 @@
+// Test case for the sequencer bench: ready has no reset and stays high a clock after run falls.
+module wake_sequencer (
+    input  logic clk,
+    input  logic pd,
+    output logic bias_en,
+    output logic precharge,
+    output logic run,
+    output logic ready
+);
+
+  logic armed;
+  logic released;
+
+  assign bias_en = !pd;
+
+  // SYNCHRONISER ON THE HOLD EDGE
+  always_ff @(negedge clk or posedge pd)
+    if (pd) begin
+      armed    <= 1'b0;
+      released <= 1'b0;
+    end else begin
+      armed    <= 1'b1;
+      released <= armed;
+    end
+
+  // FIRST PHASE IS A FULL PH1
+  always_ff @(posedge clk or posedge pd)
+    if (pd) run <= 1'b0;
+    else run <= released;
+
+  // READY ON THE HOLD EDGE THAT ENDS IT
+  logic was_running;
+  always_ff @(negedge clk) begin
+    was_running <= run;
+    ready <= run || was_running;
+  end
+
+  assign precharge = released && !run;
+
+endmodule
