@@ -34,10 +34,24 @@ devices:
 	$(PYTHON) scripts/device_table.py --output doc/devices.rst
 
 # PLOTS
-plots: netlists logic
-	signoff sim signoff/gensa.toml wake --corner typical
-	$(PYTHON) scripts/plot_wake.py build/signoff/gensa.sim.wake/spec/wake/typical/wake_51n doc/wake_ramp.png \
-	  --title "wake bench, typical, pd released at 51 ns, extracted ota_core (make plots)"
+# Sign-off runs with ota_core as its extracted layout, two ngspice runs at a time
+STEP_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
+EXTRACTED := ota_core as extracted layout (make plots)
+
+plots: netlists logic layout layout-plot
+	signoff sim signoff/gensa.toml step --corner typical,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 2 --out build/plots/step
+	signoff sim signoff/gensa.toml loop sfdr wake --corner typical --samples 0 -j 2 --out build/plots/typical
+	$(PYTHON) scripts/plot_step.py doc/settling_corners.png \
+	  $(foreach corner,$(STEP_CORNERS),$(corner)=build/plots/step/spec/step/$(corner)/step.txt) \
+	  --title "step bench, last 1 V step at five corners, $(EXTRACTED)"
+	$(PYTHON) scripts/plot_loop.py build/plots/typical/spec/loop/typical/loop_dm.txt doc/loop_gain.png \
+	  --title "loop bench, typical, differential hold loop, $(EXTRACTED)"
+	$(PYTHON) scripts/plot_spectrum.py build/plots/typical/spec/sfdr/typical/sfdr.txt doc/spectrum.png --corner typical \
+	  --title "sfdr bench, typical, 4.84375 MHz tone, $(EXTRACTED)"
+	$(PYTHON) scripts/plot_wake.py build/plots/typical/spec/wake/typical/wake_51n doc/wake_ramp.png --corner typical \
+	  --title "wake bench, typical, pd released at 51 ns, $(EXTRACTED)"
+	$(PYTHON) scripts/plot_topology.py cells/ota_core.cir doc/ota_core_topology.png \
+	  --title "ota_core as built in cells/ota_core.cir: outp half of the two-stage Miller OTA"
 
 # CROSSINGS
 # Shortest bench of each block at the crossings of the corners, outside CI
@@ -68,6 +82,20 @@ doc/ota_core_layout.png: build/layout/ota_core.gds
 	$(PYTHON) -c "import sys, os, klayout.lay as lay; v = lay.LayoutView(); v.load_layout(sys.argv[1], 0); \
 	  v.load_layer_props(os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp')); \
 	  v.max_hier(); v.zoom_fit(); v.save_image(sys.argv[2], 900, 720)" $< $@
+
+# REAL-NUMBER MODEL PARAMETERS
+.PHONY: model-parameters
+model-parameters: netlists logic layout
+	signoff sim signoff/gensa.toml model --corner typical --samples 0 --out build/model
+	$(PYTHON) benches/model.py --write-parameters build/model/spec/model/typical model/typical_parameters.txt
+
+# SEQUENCER BENCH AND FLOW
+.PHONY: seq flow
+seq:
+	signoff sim signoff/gensa.toml seq --out build/seq
+
+flow:
+	signoff sim signoff/gensa.toml flow --out build/flow
 
 # TESTS
 test: netlists logic
