@@ -63,8 +63,7 @@ xinputn inn botn ph1 ph1_b low low vdd 0 bootswitch
 xflipp outp botp ph2 ph2_b low low vdd 0 bootswitch
 xflipn outn botn ph2 ph2_b low low vdd 0 bootswitch
 xsampler vdd 0 topp topn botp botn outp outn vcmin vcm ph1 ph1_b ph1e reset reset_b sampler
-vota vdd vddota 0
-xota vddota 0 gaten gatep outp outn ctrl bp vctrl low high ph1 ph1_b reset reset_b cm1 loadgate ota_core
+xota vdd 0 gaten gatep outp outn ctrl bp vctrl low high ph1 ph1_b reset reset_b cm1 loadgate ota_core
 xcmfb vdd 0 outp outn ctrlreturn vcm vctrl ph1 ph1_b ph2 ph2_b reset reset_b low high cmfb
 xloadp outp 0 load
 xloadn outn 0 load
@@ -156,19 +155,6 @@ let ron_tran_ohm = (drop_during-drop_before)/100u
 set boost_value = $&boost_v
 set ron_tran_value = $&ron_tran_ohm
 
-* CORE CURRENT IN A SETTLED HOLD
-* ota_core has one supply pin, and its extracted devices carry no stable names, so the tail, both
-* second stages and the replica are compared as the one current that they draw together.
-alterparam part=3
-reset
-save i(vota) v(ctrl) v(outp) v(outn) v(vcm) v(ph2)
-tran 0.2n 950n
-meas tran ota_tran_a avg i(vota) from=900n to=950n
-meas tran ctrl_tran_v avg v(ctrl) from=900n to=950n
-meas tran ph2_end find v(ph2) at=950n
-set ota_tran_value = $&ota_tran_a
-set ctrl_tran_value = $&ctrl_tran_v
-set ph2_end_value = $&ph2_end
 alterparam boost=$boost_value
 alterparam part=2
 reset
@@ -183,13 +169,12 @@ let outcm_v = (v(outp)+v(outn))/2
 let s_minus_n1_mv = (v(xota.s)-(v(xota.n1p)+v(xota.n1n))/2)*1e3
 let boost_v = $boost_value
 let ron_tran_ohm = $ron_tran_value
-let ota_op_ua = i(vota)*1e6
-let ota_tran_ua = $ota_tran_value*1e6
+let supply_op_ua = -i(vdd)*1e6
 let ctrl_op_v = v(ctrl)
-let ctrl_tran_v = $ctrl_tran_value
-let ph2_end_v = $ph2_end_value
-print boost_v ron_tran_ohm ron_op_ohm vg_v offset_v outcm_v s_minus_n1_mv ota_op_ua ota_tran_ua ctrl_op_v ctrl_tran_v
-wrdata loop_op.txt ron_op_ohm ron_tran_ohm boost_v vg_v ota_op_ua ota_tran_ua ctrl_op_v ctrl_tran_v ph2_end_v
+set supply_op_value = $&supply_op_ua
+set ctrl_op_value = $&ctrl_op_v
+print boost_v ron_tran_ohm ron_op_ohm vg_v offset_v outcm_v s_minus_n1_mv supply_op_ua ctrl_op_v
+wrdata loop_op.txt ron_op_ohm ron_tran_ohm boost_v vg_v
 
 * EACH AC RUN FROM A FRESH CIRCUIT
 * Plots are named from curplot, since the earlier transients and measures shift ngspice's numbering.
@@ -259,5 +244,25 @@ wrdata loop_cm1.txt cm1
 * INPUT PAIR HEADROOM
 let pair_vds_v = {$opplot}.v(xota.tail)-{$opplot}.v(xota.n1p)
 echo "pair_vds_v = $&pair_vds_v"
+
+* SUPPLY CURRENT IN A SETTLED HOLD
+* ota_core has one supply pin and its extracted devices carry no stable names, and a source in series
+* with that pin tipped operating points under a planted fault out of convergence. So the whole
+* circuit's supply current in the operating point is compared with a transient, which also prints the
+* core's share of it. It runs last, so the operating point above starts as it did before.
+alterparam part=3
+reset
+save i(vdd) i(vota) v(ctrl) v(ph2)
+tran 0.2n 750n
+meas tran supply_tran_a avg i(vdd) from=700n to=750n
+meas tran ota_tran_a avg i(vota) from=700n to=750n
+meas tran ctrl_tran_v avg v(ctrl) from=700n to=750n
+meas tran ph2_end find v(ph2) at=750n
+let supply_op_ua = $supply_op_value
+let supply_tran_ua = -supply_tran_a*1e6
+let ota_tran_ua = ota_tran_a*1e6
+let ctrl_op_v = $ctrl_op_value
+let ph2_end_v = ph2_end
+wrdata loop_current.txt supply_op_ua supply_tran_ua ota_tran_ua ctrl_op_v ctrl_tran_v ph2_end_v
 .endc
 .end

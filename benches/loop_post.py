@@ -26,8 +26,9 @@ def loop(folder, name):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
-    operating = read_wrdata(folder / "loop_op.txt", ["ron_op_ohm", "ron_tran_ohm", "boost_v", "ota_op_ua", "ota_tran_ua",
-                                                      "ctrl_op_v", "ctrl_tran_v", "ph2_end_v"])
+    operating = read_wrdata(folder / "loop_op.txt", ["ron_op_ohm", "ron_tran_ohm", "boost_v"])
+    current = read_wrdata(folder / "loop_current.txt", ["supply_op_ua", "supply_tran_ua", "ota_tran_ua", "ctrl_op_v",
+                                                         "ctrl_tran_v", "ph2_end_v"])
     ron_op = float(operating["ron_op_ohm"][0])
     ron_tran = float(operating["ron_tran_ohm"][0])
     boost = float(operating["boost_v"][0])
@@ -39,19 +40,20 @@ def main():
         raise SystemExit(f"flip-around switch on-resistance in the op ({ron_op:.4g} Ohm) differs from the lone "
                          f"bootswitch transient ({ron_tran:.4g} Ohm) by more than {RON_TOLERANCE:.0%}")
 
-    # CORE CURRENT AGAINST A SETTLED HOLD
+    # SUPPLY CURRENT AGAINST A SETTLED HOLD
     vdd = float(os.environ["SIGNOFF_VDD"])
-    if float(operating["ph2_end_v"][0]) < vdd / 2:
+    if float(current["ph2_end_v"][0]) < vdd / 2:
         raise SystemExit("the whole-circuit transient does not end in hold")
-    ota_op, ota_tran = float(operating["ota_op_ua"][0]), float(operating["ota_tran_ua"][0])
-    change = relative_change(ota_op, ota_tran, "ota_core supply current")
-    print(f"ota_op_ua = {ota_op:.5g}")
-    print(f"ota_tran_ua = {ota_tran:.5g}")
-    print(f"ota_current_change_pct = {change * 100:.3g}")
-    print(f"ctrl_change_mv = {(float(operating['ctrl_op_v'][0]) - float(operating['ctrl_tran_v'][0])) * 1e3:.3g}")
+    supply_op, supply_tran = float(current["supply_op_ua"][0]), float(current["supply_tran_ua"][0])
+    change = relative_change(supply_op, supply_tran, "supply current")
+    print(f"supply_op_ua = {supply_op:.5g}")
+    print(f"supply_tran_ua = {supply_tran:.5g}")
+    print(f"ota_tran_ua = {float(current['ota_tran_ua'][0]):.5g}")
+    print(f"supply_current_change_pct = {change * 100:.3g}")
+    print(f"ctrl_change_mv = {(float(current['ctrl_op_v'][0]) - float(current['ctrl_tran_v'][0])) * 1e3:.3g}")
     if abs(change) > CURRENT_TOLERANCE:
-        raise SystemExit(f"ota_core current in the op ({ota_op:.4g} uA) differs from a settled hold transient "
-                         f"({ota_tran:.4g} uA) by more than {CURRENT_TOLERANCE:.0%}")
+        raise SystemExit(f"supply current in the op ({supply_op:.4g} uA) differs from a settled hold transient "
+                         f"({supply_tran:.4g} uA) by more than {CURRENT_TOLERANCE:.0%}")
 
     frequency, differential = loop(folder, "dm")
     margin = phase_margin(frequency, differential)

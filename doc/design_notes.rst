@@ -179,6 +179,30 @@ Bootstrapped switch
 - Power-down leakage was 43 nA a switch, from a delay cell and a long-channel NMOS. Now 24 nA.
 - Open: four devices (M1, M2, M7, M9) have their bulk off vss, so the layout needs an isolated p-well.
 
+Model against transistors
+-------------------------
+
+- The model's settling error at 40 ns is under 0.001 % at every corner, while the transistor step keeps
+  0.005 to 0.034 %. From about 25 ns after the hold edge the transistor output carries a slow damped
+  ringing of 0.02 to 0.04 % with a period near 65 ns, gone by about 90 ns (model bench at typical,
+  slow_hot and slow_cold, runs of 2026-12-25). It moves together with the common mode of the output
+  and of the first stage, and its period is close to the 14 to 16 MHz crossover of the first stage's
+  own common-mode loop. In a scratch copy we slowed that loop with 1 pF from cm1 to vss, outside
+  ota_core, and ran step at typical: the error at 40 ns fell from 0.0187 to 0.0042 %, while the output
+  common mode 40 ns into hold moved to 33 mV from vcm. So the loop takes part in the tail, but the
+  tail does not follow the output common mode in proportion, and the mechanism is not shown yet. The
+  two-pole loop of the model has no such part, so ``settle_delta_pp`` is close to the transistor
+  error itself. It stays within 0.05 pp because the transistor error does. The item stands in the
+  pending list (settling-tail).
+- About half of the fitted odd-order term at typical comes from that ringing, since the staircase is
+  read 40 ns into each hold, where the ADC reads it.
+- The static odd-order term misses the input switches' distortion at 4.84 MHz. ``sfdr_4096_db`` on the
+  model is 85 to 89 dB against 65.7 to 73.8 dB from the transistor sfdr bench, so the stretch row
+  sfdr_model says little about the circuit.
+- The steepest part of the transistor output in hold is a 0.2 ns kick of 42 mV from the flip-around
+  switches at ph2, at 0.12 V/ns. The bench takes the slew rate as the steepest rate held for 1 ns,
+  0.089 V/ns at typical.
+
 Sequencer synthesis
 -------------------
 
@@ -238,6 +262,12 @@ Benches
   With the project's 1e-4 it finishes there (``signoff sim scripts/crossings.toml pd --corner
   fast_slow_passives``, run of 2026-12-25: 0.46 uA) and gives the same 1.19 uA at fast_hot, in about
   2 min a corner.
-- The loop bench's plots were named by ngspice's numbering (ac1, ac3 and so on). A transient added in
-  front of the ac runs shifted the numbering by one and the bench read empty vectors. The plots are now
-  named from ``curplot`` when each is made.
+- The loop bench read its plots by ngspice's numbering (ac1, ac3 and so on), which shifts whenever an
+  analysis is added in front, and then read empty vectors. The plots are now named from ``curplot``
+  when each is made.
+- The loop bench first compared ota_core's own supply current, through a 0 V source in series with its
+  vdd pin. Under the planted fault cc_unit_side that source tipped the hold operating point at
+  typical out of convergence: every homotopy failed and the transient fallback ran past the bench's
+  time limit (sign-off run of 2026-12-25). Moving the whole-circuit transient after the ac runs did
+  not help, and removing the source did. The operating point now has no such source, and the check
+  compares the whole circuit's supply current, of which the core draws 1.01 of 1.16 mA at typical.

@@ -116,8 +116,8 @@ Second review
        floating top plates and the CMFB sense node through noiseless 1 uS conductances behind DC-only
        filters. loop fails when the flip-around switch's resistance in the operating point and in the
        transient differ by more than 25 %.
-     - loop prints ``ron_op_ohm`` and ``ron_tran_ohm`` (45 and 45 Ohm at typical). Fixed in part: the
-       OTA currents are not yet compared with a transient, which is listed as open.
+     - loop prints ``ron_op_ohm`` and ``ron_tran_ohm`` (45 and 45 Ohm at typical). The OTA currents are
+       compared with a transient as well, see finding 26.
    * - 2
      - The wake bench never released pd just before a falling edge.
      - serious
@@ -149,9 +149,8 @@ Second review
 Review of the revised plan
 --------------------------
 
-The plan's new parts and the landed circuit were reviewed once more. These are the findings of that
-review that the corners, mismatch and layout work covers. Findings 14, 15, 17, 20, 26, 27 and 28 belong
-to the model, the sequencer's bench and the bootstrapped switch, and are not covered yet.
+The plan's new parts and the landed circuit were reviewed once more. This table holds every finding of
+that review, with the bench and figure that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -172,11 +171,41 @@ to the model, the sequencer's bench and the bootstrapped switch, and are not cov
        1.1 to 28.5 mV, the largest at slow_hot, where the keeper sits 29 mV above vctrl_nom (see the
        design notes). wake prints ``cmfb_wake_change_mv``:
        8.4 mV at typical, at most 22.9 mV (fast_hot).
+   * - 14
+     - A model that follows the input in track is at its final value at the hold edge, so
+       settle_delta_pp equals the transistor error, and leaving out the clk-to-ph2 delay makes the
+       model's error 1.65 times too small.
+     - serious
+     - The model holds zero in track, as the output shorts do, and starts each hold from zero
+       after the clk-to-ph2 delay measured from the transistor step at the corner. It then slews and
+       settles as a two-pole loop.
+     - model prints every parameter at every corner: ``delay_ns`` 0.70 to 1.61 ns,
+       ``slew_v_per_ns`` 0.069 to 0.116, ``crossover_mhz`` 52.7 to 101. ``model_agreement`` met,
+       ``settle_delta_pp`` at most 0.034 pp (slow_cold). The model's own error at 40 ns is under
+       0.0002 %, and the transistors keep a slow tail that a two-pole loop lacks, so the figure is close
+       to the transistor error (design notes, pending item settling-tail).
+   * - 15
+     - Model noise of about 150 uV drawn at t + 40 ns and again at the final value would decide
+       a 0.05 pp comparison about one time in three.
+     - serious
+     - The agreement run has the model's noise off. The 4096-sample record has it on,
+       one seeded draw a hold.
+     - ``model_agreement`` at every corner with ``noise_on`` 0. ``sfdr_4096_db`` with
+       ``noise_uvrms`` from the corner's .noise run (143 to 181 uV): 85.2 to 90.0 dB.
    * - 16
      - Magic writes rhigh without EXTBlock and nSD, so the kit's DRC deck fails the drawn core.
      - serious
      - R1 and R2 are drawn with ``bar 0``. The layout script adds both layers over their bodies in the GDS.
      - drc of signoff/ota_core.toml: no violation.
+   * - 17
+     - precharge = released && !run falls in the same Icarus time step in which run rises, so a
+       literal "precharge ends before run" check fails correct logic.
+     - minor
+     - The seq bench checks each rule one 1 ps step after every edge: precharge low
+       whenever run is high, once each edge has settled.
+     - seq prints ``failures`` 0 over 121 releases (every tenth of the period and 1 ns
+       either side of each edge, short pd pulses of 1 to 260 ns) and ``reset_unknowns`` 0. The planted
+       fault ready_one_clock_early gives 227 failures on a patched copy and is caught by sign-off.
    * - 18
      - A release just before a falling edge gives the shortest sequence.
      - minor
@@ -190,6 +219,16 @@ to the model, the sequencer's bench and the bootstrapped switch, and are not cov
        phase.
      - pd prints ``cmfb_track_drift_mv`` (0.013 mV at fast_hot), the change over the last cycle before
        power-down.
+   * - 20
+     - A model whose only nonlinearity is slewing reports over 80 dB SFDR whatever the switches
+       do.
+     - minor
+     - A static odd-order term, fitted to a five-level staircase through the transistor S/H at the
+       corner, read 40 ns into each hold.
+     - model prints ``cubic``: -0.00027 to -0.0018 per V squared. ``sfdr_4096_db`` is
+       85.2 to 90.0 dB against 65.7 to 73.8 dB on the transistor sfdr bench: the static term leaves out
+       the input switches' distortion at 4.84 MHz, so sfdr_model, a stretch row, says little about the
+       circuit (design notes).
    * - 21
      - The wide-metal rule also bounds TopMetal2.
      - minor
@@ -229,6 +268,35 @@ to the model, the sequencer's bench and the bootstrapped switch, and are not cov
      - ota_loop over six mismatch samples at fast_cold (signoff/ota_core.toml): net differential output
        conductance of the first stage 22.1 to 32.8 uS, where zero is regeneration (row
        ``first_stage_margin_mismatch``), and loop gain 56.6 to 58.7 dB (``hold_loop_gain_mismatch``).
+   * - 26
+     - The loop and noise benches impose the switch voltages of a transient but not its OTA
+       currents.
+     - minor
+     - loop also runs the whole circuit into a settled hold and fails when the supply current
+       in its operating point differs from the transient by more than 5 %. The core's extracted devices
+       carry no stable names, and a 0 V source on its one supply pin tipped an operating point under a
+       planted fault out of convergence, so the tail and second stages are compared inside the whole
+       circuit's current, of which the core draws about 87 %.
+     - loop prints ``supply_op_ua`` and ``supply_tran_ua``: 1165.9 and 1164.6 uA at
+       typical (0.12 %), with the core's share ``ota_tran_ua`` 1009.5 uA. The first sign-off run, with
+       the core's own current, had them at most 0.18 % apart over the five corners.
+   * - 27
+     - The boosted switch's top plate dips below vdd at clock edges and forward-biases M3's
+       junction by up to 0.34 V at fast_cold.
+     - minor
+     - Measured and recorded, no change: step saves PSP's junction currents of M3 in the
+       input and flip-around switches and integrates the forward part between clock edges.
+     - step prints ``m3_forward_mv`` (345 mV at fast_cold) and
+       ``m3_junction_charge_fc``: 7.1e-11 fC per edge at fast_cold and at most 2.9e-05 fC at fast_hot,
+       against 1.5 fC that 0.1 % of a 0.5 V sample on 3 pF would be.
+   * - 28
+     - The leaf schematics are instance grids joined by labels and show no topology.
+     - minor
+     - The datasheet carries the OTA core's topology as a drawn figure,
+       ``scripts/plot_topology.py``, which refuses to draw if a drawn connection differs from
+       ``cells/ota_core.cir``.
+     - tests/test_plots.py checks the figure against the netlist, a swapped gate and an
+       undrawn device.
    * - 29
      - The first stage's own common-mode loop, R1 and R2 onto M3 and M4, had no stability figure.
      - serious

@@ -115,10 +115,17 @@ samples and the planted fault, took 31 min of wall time on 6 of the 8 cores of t
 | `layout/ota_core.tcl` | the Magic script that draws ota_core (`make layout`, into `build/layout/`) |
 | `measure/layout_rules.py` | LU.b and wide-metal spacing on a drawn GDS (`make rules`) |
 | `scripts/crossings.py`, `scripts/crossings.toml` | the crossings of the corners, outside CI (`make crossings`) |
+| `model/gensa.sv` | real-number model of the S/H around the product sequencer, with its step and tone benches |
+| `benches/model.py` | model bench: block runs at the corner, the model in Icarus, the transistor step |
+| `benches/seq.py`, `benches/seq_tb.sv` | self-checking sequencer bench around the model, with its reset test |
+| `flow/` | the sequencer through the kit's stock OpenROAD flow (`flow/run_flow.py`) |
+| `scripts/plot_*.py` | datasheet plots from sign-off runs (`make plots`) |
+| `doc/datasheet.rst` | datasheet for an integrator |
 | `tests/faults/` | planted faults, each applied by `signoff` to a copy |
 | `scripts/device_table.py` | writes `doc/devices.rst` (`make devices`) |
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayout, Yosys with read_slang, Python 3
-with numpy, scipy, pytest, matplotlib and the klayout module (`requirements.txt`), GNU make and `signoff`. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
+ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayout, Yosys with read_slang, Icarus
+Verilog 13, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with numpy, scipy, pytest,
+matplotlib and the klayout module (`requirements.txt`), GNU make and `signoff`. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
