@@ -253,11 +253,11 @@ echo "pair_vds_v = $&pair_vds_v"
 alterparam part=3
 reset
 save i(vdd) i(vota) v(ctrl) v(ph2)
-tran 0.2n 750n
-meas tran supply_tran_a avg i(vdd) from=700n to=750n
-meas tran ota_tran_a avg i(vota) from=700n to=750n
-meas tran ctrl_tran_v avg v(ctrl) from=700n to=750n
-meas tran ph2_end find v(ph2) at=750n
+tran 0.2n 600n
+meas tran supply_tran_a avg i(vdd) from=550n to=600n
+meas tran ota_tran_a avg i(vota) from=550n to=600n
+meas tran ctrl_tran_v avg v(ctrl) from=550n to=600n
+meas tran ph2_end find v(ph2) at=600n
 let supply_op_ua = $supply_op_value
 let supply_tran_ua = -supply_tran_a*1e6
 let ota_tran_ua = ota_tran_a*1e6

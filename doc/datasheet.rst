@@ -80,8 +80,9 @@ The figures come from the sign-off run ``signoff run signoff/gensa.toml -j 6`` o
 circuit of this landing (its table is ``build/signoff/gensa/spec/table.md``), and from
 ``signoff run signoff/ota_core.toml`` for the drawn core. In every transistor bench ota_core is its
 extracted layout (Magic, capacitance only) and the other cells are schematics with junction areas and
-estimated wire loads. The loop bench of that run checked the core's supply current before its hold
-operating point rather than after it. Its figures at typical are the same either way.
+estimated wire loads. The loop bench of that run checked ota_core's own supply current through a
+source in series with its supply pin. It now checks the whole circuit's supply current, after its ac
+runs, and its margins and gain at typical and slow_cold are the same either way.
 
 .. list-table::
    :header-rows: 1
@@ -270,8 +271,10 @@ hold edge.
 
 .. image:: spectrum.png
 
-Wake-up at typical with pd released at 51 ns. V(G) follows V(S) and V(n1) from the first nanoseconds of
-the bias ramp, so Rc's source-gate voltage follows that of its replica Mrcr throughout.
+Wake-up at typical with pd released at 51 ns. Rc's source-gate voltage V(n1) - V(G) follows that of its
+replica Mrcr, V(S) - V(G), through the bias ramp. S leads n1 by up to 0.3 V for a few nanoseconds as
+the bias starts, and by under 63 mV from 20 ns later at every corner (wake prints
+``ramp_tracking_mv`` and ``ramp_tracking_late_mv``).
 
 .. image:: wake_ramp.png
 
@@ -318,7 +321,7 @@ real resistor would not track gm over process and temperature. We changed three 
 
 Rc also carries I_tail/2 into each Cc while the OTA slews, and must stay in triode while it does. A
 large gm6, near 3 mS, keeps Rc small enough for that: the step bench prints Rc's largest Vds in the
-slewing window (``rc_vds_max_mv``), RCVDS.
+slewing window (``rc_vds_max_mv``), 97 to 129 mV over the five corners.
 
 The OTA core
 ------------
@@ -469,6 +472,12 @@ standard cells and acts inside every transistor run, and the model runs the same
      - at once when pd rises
 
 The seq bench releases pd at every tenth of the clock period and 1 ns either side of each edge, raises
-it for short pulses of 1 to 260 ns at ten phases, and counts breaches of the ordering rules: SEQFIGURES
+it for short pulses of 1 to 260 ns at ten phases, and counts breaches of the ordering rules. In the
+sign-off run it found none over 121 releases, 109 rises of ready and 386 samples flagged ready, and
+its reset test left no output unknown.
+
 The flow bench takes the sequencer through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C)
-and fast (1.32 V, -40 C) Liberty and a 5 % derate: FLOWFIGURES
+and fast (1.32 V, -40 C) Liberty and a 5 % derate, and times the routed result at each corner. It gave
+no routing violation, a worst setup slack of 9.19 ns and a worst hold slack of 0.239 ns. The setup
+figure comes from a bound of a tenth of the period that we put on the asynchronous pd. The clocked
+paths have at least 29.5 ns.

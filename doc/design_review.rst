@@ -278,8 +278,10 @@ that review, with the bench and figure that covers it.
        planted fault out of convergence, so the tail and second stages are compared inside the whole
        circuit's current, of which the core draws about 87 %.
      - loop prints ``supply_op_ua`` and ``supply_tran_ua``: 1165.9 and 1164.6 uA at
-       typical (0.12 %), with the core's share ``ota_tran_ua`` 1009.5 uA. The first sign-off run, with
-       the core's own current, had them at most 0.18 % apart over the five corners.
+       typical (0.12 %) and 920.3 and 926.3 uA at slow_cold (0.65 %), with the core's share
+       ``ota_tran_ua`` 1009.5 and 792.2 uA (``signoff sim`` of loop at both corners, 2026-12-25). The
+       first sign-off run, which compared the core's own current, had it at most 0.18 % apart over the
+       five corners.
    * - 27
      - The boosted switch's top plate dips below vdd at clock edges and forward-biases M3's
        junction by up to 0.34 V at fast_cold.

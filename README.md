@@ -29,7 +29,10 @@ The figures below come from two sign-off runs of 2026-12-25 on the circuit of th
 `signoff run signoff/ota_core.toml` (the drawn core alone, ending SIGNOFF PASS). In every bench of the
 whole circuit ota_core is its extracted layout (Magic, capacitance only) and every other cell is its
 schematic, with junction areas and estimated wire loads. signoff labels such mixed runs "schematic", so
-the column below says which part is drawn.
+the column below says which part is drawn. The loop bench of that run checked ota_core's own supply
+current through a source in series with its supply pin. It now checks the whole circuit's supply
+current, after its ac runs, and its margins and gain at typical and slow_cold are the same either way. The datasheet, `doc/datasheet.rst`, holds the same table with the model's parameters
+and the main curves.
 
 | Row | Limit | Figure | Corner of the figure | Netlist |
 |---|---|---|---|---|
@@ -48,6 +51,13 @@ the column below says which part is drawn.
 | Output noise, estimate from .noise | at most 200 uV | 173 uV | typical, 85 C | extracted ota_core |
 | Offset before trim, sigma of 20 samples | no limit | 2.5 mV | typical | extracted ota_core |
 | Settling at 40 ns, stretch bar | at most 0.05 % | 0.034 % | slow_cold | extracted ota_core |
+| Model against transistors, settling at 40 ns | at most 0.05 pp | 0.034 pp | slow_cold; 0.004 to 0.034 pp | model and extracted ota_core |
+| SFDR over 4096 samples on the model, stretch bar | at least 66 dB | 85.2 dB | slow_hot; 85.2 to 90.0 dB | model |
+| Sequencer bench failures | 0 | 0 | RTL in Icarus around the model | model |
+| Unknown outputs after reset | 0 | 0 | RTL in Icarus | model |
+| Violations after routing | 0 | 0 | the kit's OpenROAD flow | sequencer layout |
+| Worst setup slack, 5 % derate | at least 0 ns | 9.19 ns | slow Liberty | sequencer layout |
+| Worst hold slack, 5 % derate | at least 0 ns | 0.239 ns | fast Liberty | sequencer layout |
 
 Rows of our own configuration, which the review of the plan asked for:
 
@@ -59,7 +69,8 @@ Rows of our own configuration, which the review of the plan asked for:
 | The same over 6 mismatch samples | at most 30 mV | 16.2 mV | slow_cold, sample 3 (slow_cold and fast_hot run) |
 | First stage's net output conductance over 6 mismatch samples | at least 10 uS | 22.1 uS | fast_cold, sample 6 (ota_core alone) |
 | Hold-loop gain of ota_core alone over 6 mismatch samples | at least 50 dB | 56.6 dB | fast_cold, sample 2 |
-| Held sample at ff, 85 C and vdd 1.08 V, a crossing | at most 0.5 % | 0.34 % | from `make crossings` on this circuit (doc/crossings.rst) |
+| Held sample at ff, 85 C and vdd 1.08 V, a crossing | at most 0.5 % | 0.34 % | fast_hot at 1.08 V |
+| Held sample with the input common mode vcm ± 30 mV | at most 0.5 % | 0.24 % | slow_cold, +30 mV |
 
 The drawn core, from `make layout` and `make layout-plot` on this commit: 146.0 by 111.8 um, clean in the
 kit's DRC deck and matched by netgen. Our own rule script (`make rules`) measured the largest distance
@@ -69,16 +80,29 @@ neighbour within 2 um, and TopMetal2 has no wide line.
 
 ![ota_core layout](doc/ota_core_layout.png)
 
-The tracked Rc through the bias ramp, from `make plots` on this commit, which runs the wake bench at
-typical (pd released at 51 ns). V(n1) - V(G) follows V(S) - V(G).
+The main curves, from `make plots` on this circuit, which runs step at the five corners and loop, sfdr
+and wake at typical, each with the extracted core:
+
+![Settling of the 1 V step at the five corners](doc/settling_corners.png)
+
+![Hold-loop gain and phase at typical](doc/loop_gain.png)
+
+![64-sample spectrum at typical](doc/spectrum.png)
+
+The tracked Rc through the bias ramp (wake bench at typical, pd released at 51 ns). V(n1) - V(G)
+follows V(S) - V(G):
 
 ![V(S), V(n1) and V(G) through wake-up](doc/wake_ramp.png)
 
-The open rows stand in `signoff/pending` with their reasons, together with the parts not built yet: the
-real-number model, the sequencer's bench and flow, two of the planted faults, and the pd bench at one
-crossing, where it stops on a numerical error. The crossings of the
-corners are in `doc/crossings.rst`, design failures and their fixes in `doc/design_notes.rst`, the review
-of the plan in `doc/design_review.rst`, and the device thresholds in `doc/devices.rst`.
+The OTA core's topology, drawn from its netlist by `scripts/plot_topology.py`:
+
+![ota_core topology](doc/ota_core_topology.png)
+
+`signoff/pending` holds the open items with their reasons: the settling tail that the model lacks, and
+the isolated p-well that the bootstrapped switch will need once it is drawn. Every row of the
+specification is built and met. The crossings of the corners are in `doc/crossings.rst`, design
+failures and their fixes in `doc/design_notes.rst`, the review of the plan in `doc/design_review.rst`,
+and the device thresholds in `doc/devices.rst`.
 
 ## Use
 
@@ -94,13 +118,24 @@ The tests:
 make test
 ```
 
+The model's parameters at typical, the sequencer bench, the sequencer's flow, the datasheet plots and
+the crossings of the corners:
+
+```
+make model-parameters
+make seq
+make flow
+make plots
+make crossings
+```
+
 `signoff` is the project's sign-off command and must be on the PATH. `.ci/run` builds everything,
 runs the tests, then `signoff run` on each configuration in `signoff/`. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The whole sign-off of gensa, every bench at the five corners with the extracted core, the mismatch
-samples and the planted fault, took 31 min of wall time on 6 of the 8 cores of this project's machine
-(the run above), while other runs used the remaining two.
+The whole sign-off of gensa, every bench at the five corners with the extracted core, the model bench,
+the mismatch samples and the planted faults, took 32.6 min of wall time and 174 CPU minutes on 6 of the
+8 cores of this project's machine (the run above), while other runs used the remaining two.
 
 ## Layout of the repository
 
