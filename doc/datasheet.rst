@@ -76,180 +76,210 @@ against passives of the other corner) are run outside CI by ``make crossings``. 
 Results
 -------
 
-The figures come from the sign-off run ``signoff run signoff/gensa.toml -j 6`` of 2026-12-25 on the
-circuit of this landing (its table is ``build/signoff/gensa/spec/table.md``), and from
-``signoff run signoff/ota_core.toml`` for the drawn core. In every transistor bench ota_core is its
-extracted layout (Magic, capacitance only) and the other cells are schematics with junction areas and
-estimated wire loads. The loop bench of that run checked ota_core's own supply current through a
-source in series with its supply pin. It now checks the whole circuit's supply current, after its ac
-runs, and its margins and gain at typical and slow_cold are the same either way.
+The figures come from the clean-clone ``.ci/run`` of 2026-12-25 on commit 83d411c, whose circuit and
+benches are those of this landing. It runs two sign-offs, both of which ended SIGNOFF PASS: the gensa
+sign-off of the whole circuit (its table is ``build/signoff/gensa/spec/table.md``) and the ota_core
+sign-off of the drawn core alone. In every transistor bench ota_core is its extracted layout (Magic,
+capacitance only) and the other cells are schematics with junction areas and estimated wire loads.
+The model's parameters below come from the same run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 12 18 16
+   :widths: 26 11 10 17 14 14
 
    * - Row
      - Limit
      - Figure
      - Worst corner, range
      - Netlist
+     - Run
    * - Held sample against input, typical
      - at most 0.5 %
      - 0.22 %
      - typical
      - extracted core
+     - gensa sign-off
    * - Held sample against input, every corner
      - at most 0.5 %
      - 0.33 %
      - slow_hot, 0.14 to 0.33 %
      - extracted core
+     - gensa sign-off
    * - Settling 40 ns after the hold edge, 1 V step
      - at most 0.1 %
      - 0.034 %
      - slow_cold, 0.004 to 0.034 %
      - extracted core
+     - gensa sign-off
    * - Settling, stretch bar
      - at most 0.05 %
      - 0.034 %
      - slow_cold
      - extracted core
+     - gensa sign-off
    * - Phase margin, hold loop
      - at least 60 deg
      - 80.7 deg
      - fast_hot, 80.7 to 95.2 deg
      - extracted core
+     - gensa sign-off
    * - Phase margin, common-mode loop
      - at least 45 deg
      - 77.7 deg
      - fast_cold, 77.7 to 86.2 deg
      - extracted core
+     - gensa sign-off
    * - SFDR, 64 samples, 4.84375 MHz
      - at least 60 dB
      - 65.7 dB
      - slow_cold, 65.7 to 73.8 dB
      - extracted core
+     - gensa sign-off
    * - SFDR over 6 mismatch samples
      - at least 60 dB
      - 74.3 dB
      - typical, 74.3 to 79.5 dB
      - extracted core
+     - gensa sign-off
    * - Power-down release to the first ready sample's settle point
      - at most 500 ns
      - 339 ns
      - every corner
      - extracted core
+     - gensa sign-off
    * - Error of the first ready sample
      - at most 0.1 %
      - 0.0060 %
      - slow_hot
      - extracted core
+     - gensa sign-off
    * - Active power at 10 MS/s
      - at most 2.8 mW
      - 1.41 mW
      - typical
      - extracted core
+     - gensa sign-off
    * - Power-down current
      - at most 2 uA
      - 1.19 uA
      - fast_hot
      - extracted core
+     - gensa sign-off
    * - Output noise, estimate from .noise
      - at most 200 uV
      - 173 uV
      - typical, 85 C
      - extracted core
+     - gensa sign-off
    * - Offset before trim, sigma of 20 samples
      - no limit
      - 2.5 mV
      - typical
      - extracted core
+     - gensa sign-off
    * - Model against transistors, settling at 40 ns
      - at most 0.05 pp
      - 0.034 pp
      - slow_cold, 0.004 to 0.034 pp
      - model and extracted core
+     - gensa sign-off
    * - SFDR over 4096 samples on the model, stretch bar
      - at least 66 dB
      - 85.2 dB
      - slow_hot, 85.2 to 90.0 dB
      - model
+     - gensa sign-off
    * - Sequencer bench failures
      - 0
      - 0
      - RTL in Icarus
      - model
+     - gensa sign-off
    * - Unknown outputs after reset
      - 0
      - 0
      - RTL in Icarus
      - model
+     - gensa sign-off
    * - Violations after routing
      - 0
      - 0
      - slow and fast Liberty
      - OpenROAD layout
+     - gensa sign-off
    * - Worst setup slack, 5 % derate
      - at least 0 ns
      - 9.19 ns
      - slow
      - OpenROAD layout
+     - gensa sign-off
    * - Worst hold slack, 5 % derate
      - at least 0 ns
      - 0.239 ns
      - fast
      - OpenROAD layout
+     - gensa sign-off
 
 Rows of our own configuration, which the reviews of the plan asked for:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 12 18 16
+   :widths: 26 11 10 17 14 14
 
    * - Row
      - Limit
      - Figure
      - Worst corner, range
      - Netlist
+     - Run
    * - Hold-loop gain at 10 kHz
      - at least 50 dB
      - 51.3 dB
      - slow_hot, 51.3 to 57.5 dB
      - extracted core
+     - gensa sign-off
    * - First stage's common-mode loop, phase margin
      - at least 45 deg
      - 59.0 deg
      - slow_cold, 59.0 to 67.9 deg
      - extracted core
+     - gensa sign-off
    * - Output common mode 40 ns into hold
      - at most 30 mV
      - 15.7 mV
      - slow_hot
      - extracted core
+     - gensa sign-off
    * - The same over 6 mismatch samples
      - at most 30 mV
      - 16.2 mV
      - slow_cold
      - extracted core
+     - gensa sign-off
    * - Held sample at ff, 85 C, vdd 1.08 V
      - at most 0.5 %
      - 0.34 %
      - fast_hot at 1.08 V
      - extracted core
+     - gensa sign-off
    * - Held sample, input common mode vcm ± 30 mV
      - at most 0.5 %
      - 0.24 %
      - slow_cold, +30 mV
      - extracted core
+     - gensa sign-off
    * - First stage's net output conductance, 6 mismatch samples
      - at least 10 uS
      - 22.1 uS
      - fast_cold
      - extracted core alone
+     - ota_core sign-off
    * - Hold-loop gain of the core alone, 6 mismatch samples
      - at least 50 dB
      - 56.6 dB
      - fast_cold
      - extracted core alone
+     - ota_core sign-off
 
 The last two rows come from ``signoff/ota_core.toml``, which also holds the drawn core clean in DRC and
 matched in LVS. The open items are in ``signoff/pending``.
@@ -355,7 +385,7 @@ The model bench measures every parameter at the corner under test from block run
 cells: the hold loop's ac run, the transistor step (slew rate and delay), a five-level staircase
 through the whole S/H (odd-order term, and the wake-up from the same run), and .noise. It then runs
 the model on the step bench's stimulus with noise off and compares the two settling errors at 40 ns.
-Parameters at each corner, from the sign-off run above:
+Parameters at each corner, from the run above:
 
 .. list-table::
    :header-rows: 1
@@ -473,7 +503,7 @@ standard cells and acts inside every transistor run, and the model runs the same
 
 The seq bench releases pd at every tenth of the clock period and 1 ns either side of each edge, raises
 it for short pulses of 1 to 260 ns at ten phases, and counts breaches of the ordering rules. In the
-sign-off run it found none over 121 releases, 109 rises of ready and 386 samples flagged ready, and
+sign-off it found none over 121 releases, 109 rises of ready and 386 samples flagged ready, and
 its reset test left no output unknown.
 
 The flow bench takes the sequencer through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C)

@@ -183,7 +183,7 @@ Model against transistors
 -------------------------
 
 - The model's settling error at 40 ns is under 0.001 % at every corner, while the transistor step keeps
-  0.005 to 0.034 %. From about 25 ns after the hold edge the transistor output carries a slow damped
+  0.004 to 0.034 %. From about 25 ns after the hold edge the transistor output carries a slow damped
   ringing of 0.02 to 0.04 % with a period near 65 ns, gone by about 90 ns (model bench at typical,
   slow_hot and slow_cold, runs of 2026-12-25). It moves together with the common mode of the output
   and of the first stage, and its period is close to the 14 to 16 MHz crossover of the first stage's

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before the first schematic by reviewers who had only the specification and the
 plan. A second review of the plan followed. This table keeps each finding, what we did about it, and the
-bench and figure that now cover it. Figures come from the runs ``signoff run signoff/gensa.toml -j 6``
-and ``signoff run signoff/ota_core.toml`` of 2026-12-25 on the circuit of this landing, with ota_core
-extracted from its layout and the other cells as schematics, unless the row names another run.
+bench and figure that now cover it. Figures come from the sign-offs of gensa and ota_core in the
+clean-clone ``.ci/run`` of 2026-12-25 on commit 83d411c, whose circuit and benches are those of this
+landing, with ota_core extracted from its layout and the other cells as schematics, unless the row
+names another run.
 
 First review
 ------------
@@ -94,7 +95,8 @@ First review
      - The CI budget left out the faults and the model.
      - minor
      - Faults aim at short benches, sfdr timed first.
-     - .ci/run prints its wall time. The whole sign-off of gensa took 31 min on 6 cores (see README).
+     - .ci/run prints its wall time: 1353 s on 8 cores on a clean clone, with the model bench at five
+       corners and three planted faults in gensa.
 
 Second review
 -------------
@@ -278,10 +280,8 @@ that review, with the bench and figure that covers it.
        planted fault out of convergence, so the tail and second stages are compared inside the whole
        circuit's current, of which the core draws about 87 %.
      - loop prints ``supply_op_ua`` and ``supply_tran_ua``: 1165.9 and 1164.6 uA at
-       typical (0.12 %) and 920.3 and 926.3 uA at slow_cold (0.65 %), with the core's share
-       ``ota_tran_ua`` 1009.5 and 792.2 uA (``signoff sim`` of loop at both corners, 2026-12-25). The
-       first sign-off run, which compared the core's own current, had it at most 0.18 % apart over the
-       five corners.
+       typical (0.12 %), at most 0.65 % apart over the five corners (slow_cold), with the core's share
+       ``ota_tran_ua`` 792 to 1186 uA.
    * - 27
      - The boosted switch's top plate dips below vdd at clock edges and forward-biases M3's
        junction by up to 0.34 V at fast_cold.

@@ -24,15 +24,13 @@ compensation zero follows gm6 across corners and while the bias ramps up out of 
 
 ## Results
 
-The figures below come from two sign-off runs of 2026-12-25 on the circuit of this commit:
-`signoff run signoff/gensa.toml -j 6` (the whole circuit, `build/signoff/gensa/spec/table.md`) and
-`signoff run signoff/ota_core.toml` (the drawn core alone, ending SIGNOFF PASS). In every bench of the
-whole circuit ota_core is its extracted layout (Magic, capacitance only) and every other cell is its
-schematic, with junction areas and estimated wire loads. signoff labels such mixed runs "schematic", so
-the column below says which part is drawn. The loop bench of that run checked ota_core's own supply
-current through a source in series with its supply pin. It now checks the whole circuit's supply
-current, after its ac runs, and its margins and gain at typical and slow_cold are the same either way. The datasheet, `doc/datasheet.rst`, holds the same table with the model's parameters
-and the main curves.
+The figures below come from the clean-clone `.ci/run` of 2026-12-25 on commit 83d411c, whose circuit and
+benches are those of this landing. It signs off the whole circuit (`signoff run signoff/gensa.toml`,
+table in `build/signoff/gensa/spec/table.md`) and the drawn core alone (`signoff/ota_core.toml`), and
+both ended SIGNOFF PASS. In every bench of the whole circuit ota_core is its extracted layout (Magic,
+capacitance only) and every other cell is its schematic, with junction areas and estimated wire loads.
+signoff labels such mixed runs "schematic", so the column below says which part is drawn. The
+datasheet, `doc/datasheet.rst`, holds the same table with the model's parameters and the main curves.
 
 | Row | Limit | Figure | Corner of the figure | Netlist |
 |---|---|---|---|---|
@@ -133,9 +131,8 @@ make crossings
 runs the tests, then `signoff run` on each configuration in `signoff/`. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The whole sign-off of gensa, every bench at the five corners with the extracted core, the model bench,
-the mismatch samples and the planted faults, took 32.6 min of wall time and 174 CPU minutes on 6 of the
-8 cores of this project's machine (the run above), while other runs used the remaining two.
+`.ci/run` on a clean clone with an empty HOME took 1353 s on the 8 cores of this project's machine (the
+run above). Of that, the rows of gensa took 1066 s and its three planted faults 223 s.
 
 ## Layout of the repository
 
