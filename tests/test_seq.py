@@ -111,39 +111,44 @@ def test_product_passes(tmp_path):
     assert counts["ready_rises"] == 109 and counts["flagged_samples"] > 300
 
 
-def test_planted_fault_ready_one_clock_early(tmp_path):
-    (tmp_path / "rtl").mkdir()
-    shutil.copy(ROOT / "rtl" / "wake_sequencer.sv", tmp_path / "rtl")
-    patch = ROOT / "tests" / "faults" / "ready_one_clock_early.patch"
-    applied = subprocess.run(["git", "apply", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+def patched(patch, folder):
+    """A copy of the product RTL with one deliberate test bug applied."""
+    (folder / "rtl").mkdir()
+    shutil.copy(ROOT / "rtl" / "wake_sequencer.sv", folder / "rtl")
+    applied = subprocess.run(["git", "apply", str(patch)], cwd=folder, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stderr
-    counts, found = rules(tmp_path / "rtl" / "wake_sequencer.sv", tmp_path / "run")
+    return folder / "rtl" / "wake_sequencer.sv"
+
+
+def test_planted_fault_ready_one_clock_early(tmp_path):
+    rtl = patched(ROOT / "tests" / "faults" / "ready_one_clock_early.patch", tmp_path)
+    counts, found = rules(rtl, tmp_path / "run")
     assert found.get("full_ph1_before_ready", 0) > 50 and found.get("settled_when_ready", 0) > 50
     assert "precharge_low_in_run" not in found and counts["reset_unknowns"] == 0
 
 
 def test_precharge_through_run(tmp_path):
-    _, found = rules(CASES / "seq_precharge_overlap.sv", tmp_path)
+    _, found = rules(patched(CASES / "seq_precharge_overlap.patch", tmp_path), tmp_path / "run")
     assert set(found) == {"precharge_low_in_run"}
 
 
 def test_precharge_with_bias(tmp_path):
-    _, found = rules(CASES / "seq_precharge_at_release.sv", tmp_path)
+    _, found = rules(patched(CASES / "seq_precharge_at_release.patch", tmp_path), tmp_path / "run")
     assert set(found) == {"bias_en_rose_first"}
 
 
 def test_bias_off_during_precharge(tmp_path):
-    _, found = rules(CASES / "seq_bias_off_in_precharge.sv", tmp_path)
+    _, found = rules(patched(CASES / "seq_bias_off_in_precharge.patch", tmp_path), tmp_path / "run")
     assert found.get("bias_en_before_precharge", 0) > 50 and "precharge_low_in_run" not in found
 
 
 def test_ready_held_after_pd_without_reset(tmp_path):
-    counts, found = rules(CASES / "seq_ready_held.sv", tmp_path)
+    counts, found = rules(patched(CASES / "seq_ready_held.patch", tmp_path), tmp_path / "run")
     assert found.get("ready_low_after_pd", 0) > 50 and counts["reset_unknowns"] == 1
 
 
 def test_slow_synchroniser_misses_wake_budget(tmp_path):
-    _, found = rules(CASES / "seq_four_stage_synchroniser.sv", tmp_path)
+    _, found = rules(patched(CASES / "seq_four_stage_synchroniser.patch", tmp_path), tmp_path / "run")
     assert set(found) == {"ready_within_wake_budget"}
 
 
