@@ -7,11 +7,13 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import model
+from measure.waveform import MeasureError
+
 BENCH = ROOT / "benches" / "seq_tb.sv"
-MEASURED = ["delay_ns", "slew_v_per_ns", "loop_gain_db", "crossover_mhz", "phase_margin_deg", "cubic",
-            "noise_uvrms", "wake_ns"]
 COUNTS = ["releases", "ready_rises", "flagged_samples", "failures", "reset_unknowns"]
-ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"^failure: (\w+) at (\d+(?:\.\d+)?) ns$")
 COUNT = re.compile(r"^(\w+) = (\d+)$")
 
@@ -21,30 +23,11 @@ class SeqError(Exception):
 
 
 def read_parameters(path):
-    """NAME = VALUE lines of a parameter file, every measured model parameter present."""
-    path = Path(path)
-    if not path.is_file():
-        raise SeqError(f"{path}: no parameter file")
-    values = {}
-    for number, line in enumerate(path.read_text().split("\n"), 1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        match = ASSIGNMENT.match(line)
-        if not match:
-            raise SeqError(f"{path}:{number}: not a NAME = VALUE line: {line!r}")
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise SeqError(f"{path}:{number}: {name} is not a number: {text!r}") from None
-        if name in values:
-            raise SeqError(f"{path}:{number}: {name} given twice")
-        values[name] = value
-    missing = [name for name in MEASURED if name not in values]
-    if missing:
-        raise SeqError(f"{path}: missing {', '.join(missing)}")
-    return values
+    """NAME = VALUE lines of a parameter file, every measured model parameter present, as the model bench reads it."""
+    try:
+        return model.read_parameters(path)
+    except MeasureError as error:
+        raise SeqError(str(error)) from None
 
 
 def plusargs(values):

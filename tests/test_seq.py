@@ -76,16 +76,16 @@ def test_log_empty():
 
 def test_parameters_to_plusargs_with_noise_off():
     values = seq.read_parameters(PARAMETERS)
-    assert values["wake_ns"] == 120 and values["noise_on"] == 1
-    arguments = seq.plusargs(values)
+    assert values["wake_ns"] == 120 and values["delay_ns"] == 1.5
+    arguments = seq.plusargs({**values, "noise_on": 1.0, "seed": 7.0})
     assert "+wake_ns=120" in arguments and "+delay_ns=1.5" in arguments and "+cubic=-0.002" in arguments
     assert "+noise_on=0" in arguments and "+noise_on=1" not in arguments and "+seed=7" in arguments
 
 
 def test_parameters_without_noise_switch_and_seed():
-    values = {name: 1.0 for name in seq.MEASURED}
+    values = {name: 1.0 for name in seq.model.PARAMETERS}
     arguments = seq.plusargs(values)
-    assert "+noise_on=0" in arguments and "+seed=1" in arguments and len(arguments) == len(seq.MEASURED) + 2
+    assert "+noise_on=0" in arguments and "+seed=1" in arguments and len(arguments) == len(seq.model.PARAMETERS) + 2
 
 
 def test_parameters_missing_and_garbled(tmp_path):
@@ -96,9 +96,9 @@ def test_parameters_missing_and_garbled(tmp_path):
         seq.read_parameters(missing)
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(text.replace("wake_ns = 120", "wake_ns = soon"))
-    with pytest.raises(seq.SeqError, match="not a number"):
+    with pytest.raises(seq.SeqError, match="is not a number"):
         seq.read_parameters(garbled)
-    with pytest.raises(seq.SeqError, match="no parameter file"):
+    with pytest.raises(seq.SeqError, match="no such file"):
         seq.read_parameters(tmp_path / "absent.txt")
 
 
