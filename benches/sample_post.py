@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.spectrum import falling_edges
+from measure.spectrum import flagged_edges
 from measure.waveform import sample_at
 from measure.wrdata import read_wrdata
 
@@ -16,9 +16,7 @@ def main():
     data = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "sample.txt", ["v(outp)", "v(outn)", "v(clk)", "v(ready)", "v(inputp)", "v(inputn)"])
     time = data["time"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    edges = falling_edges(time, data["v(clk)"], vdd)
-    edges = edges[edges + DELAY < time[-1]]
-    flagged = edges[sample_at(time, data["v(ready)"], edges + DELAY, "ready") > vdd / 2]
+    flagged = flagged_edges(time, data["v(clk)"], data["v(ready)"], vdd, DELAY)
     if flagged.size != LEVELS:
         raise SystemExit(f"expected {LEVELS} samples flagged ready, found {flagged.size}")
     held = sample_at(time, data["v(outp)"] - data["v(outn)"], flagged + DELAY, "output")

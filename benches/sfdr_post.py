@@ -4,8 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.spectrum import falling_edges, held_samples, sfdr_db
-from measure.waveform import sample_at
+from measure.spectrum import flagged_edges, held_samples, sfdr_db
 from measure.wrdata import read_wrdata
 from stress_post import largest_device_voltage
 
@@ -17,9 +16,7 @@ DELAY = 40e-9
 def main():
     data = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "sfdr.txt", ["v(outp)", "v(outn)", "v(clk)", "v(ready)"])
     time, vdd = data["time"], float(os.environ["SIGNOFF_VDD"])
-    edges = falling_edges(time, data["v(clk)"], vdd)
-    edges = edges[edges + DELAY < time[-1]]
-    ready = edges[sample_at(time, data["v(ready)"], edges + DELAY, "ready") > vdd / 2]
+    ready = flagged_edges(time, data["v(clk)"], data["v(ready)"], vdd, DELAY)
     if ready.size < RECORD:
         raise SystemExit(f"only {ready.size} samples flagged ready, the record needs {RECORD}")
     record = ready[-RECORD:]

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.cmfb import capacitor_change
 from measure.ramp import largest_excursion, ramp_tracking
 from measure.settle import ready_sample
-from measure.spectrum import falling_edges
+from measure.spectrum import falling_edges, flagged_edges, readable_edges
 from measure.waveform import crossings, sample_at
 from measure.wrdata import read_wrdata
 from stress_post import largest_device_voltage
@@ -32,9 +32,8 @@ def one_release(path, vdd):
         raise SystemExit(f"{path.name}: pd falls {release.size} times, once expected")
     release = release[0]
     diff = data["v(outp)"] - data["v(outn)"]
-    edges = falling_edges(time, data["v(clk)"], vdd)
-    edges = edges[edges + DELAY < time[-1]]
-    flagged = edges[sample_at(time, data["v(ready)"], edges + DELAY, "ready") > vdd / 2]
+    edges = readable_edges(time, data["v(clk)"], vdd, DELAY)
+    flagged = flagged_edges(time, data["v(clk)"], data["v(ready)"], vdd, DELAY)
     if flagged.size <= STEADY_AFTER:
         raise SystemExit(f"{path.name}: only {flagged.size} samples flagged ready")
     steady = float(sample_at(time, diff, [flagged[STEADY_AFTER] + DELAY], "steady")[0])

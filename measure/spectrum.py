@@ -65,3 +65,15 @@ def falling_edges(time, clock, vdd):
 def rising_edges(time, clock, vdd):
     """Rising edge times of a clock waveform at vdd/2."""
     return crossings(time, clock, vdd / 2, "rising")
+
+
+def readable_edges(time, clock, vdd, delay):
+    """Falling edges whose read point, delay later, lies inside the waveform."""
+    edges = falling_edges(time, clock, vdd)
+    return edges[edges + delay < np.asarray(time, dtype=float)[-1]]
+
+
+def flagged_edges(time, clock, ready, vdd, delay):
+    """Readable falling edges at whose read point ready is high."""
+    edges = readable_edges(time, clock, vdd, delay)
+    return edges[sample_at(time, ready, edges + delay, "ready") > vdd / 2]

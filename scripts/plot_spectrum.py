@@ -11,8 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.spectrum import amplitudes, falling_edges, held_samples, sfdr_db
-from measure.waveform import MeasureError, sample_at
+from measure.spectrum import amplitudes, flagged_edges, held_samples, sfdr_db
+from measure.waveform import MeasureError
 from measure.wrdata import read_wrdata
 from plot_step import corner_vdd
 
@@ -34,9 +34,7 @@ def record(path, vdd):
     """Hold edges and held samples of the record, as sfdr_post.py picks them."""
     data = read_wrdata(path, ["v(outp)", "v(outn)", "v(clk)", "v(ready)"])
     time = data["time"]
-    edges = falling_edges(time, data["v(clk)"], vdd)
-    edges = edges[edges + DELAY < time[-1]]
-    ready = edges[sample_at(time, data["v(ready)"], edges + DELAY, "ready") > vdd / 2]
+    ready = flagged_edges(time, data["v(clk)"], data["v(ready)"], vdd, DELAY)
     if ready.size < RECORD:
         raise MeasureError(f"{path}: only {ready.size} samples flagged ready, the record needs {RECORD}")
     chosen = ready[-RECORD:]

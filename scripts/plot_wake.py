@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.ramp import ramp_tracking
 from measure.settle import ready_sample
-from measure.spectrum import falling_edges
+from measure.spectrum import flagged_edges, readable_edges
 from measure.waveform import MeasureError, crossings, sample_at
 from measure.wrdata import read_wrdata
 from plot_step import corner_vdd
@@ -34,9 +34,8 @@ def events(data, vdd, path):
     if run.size == 0:
         raise MeasureError(f"{path}: run never rises")
     diff = data["v(outp)"] - data["v(outn)"]
-    edges = falling_edges(time, data["v(clk)"], vdd)
-    edges = edges[edges + DELAY < time[-1]]
-    flagged = edges[sample_at(time, data["v(ready)"], edges + DELAY, "ready") > vdd / 2]
+    edges = readable_edges(time, data["v(clk)"], vdd, DELAY)
+    flagged = flagged_edges(time, data["v(clk)"], data["v(ready)"], vdd, DELAY)
     if flagged.size <= STEADY_AFTER:
         raise MeasureError(f"{path}: only {flagged.size} samples flagged ready")
     steady = float(sample_at(time, diff, [flagged[STEADY_AFTER] + DELAY], "steady")[0])

@@ -690,3 +690,24 @@ def test_charge_per_edge_ignores_reverse_leakage():
 def test_charge_per_edge_refuses_bad_input(current, edges):
     with pytest.raises(MeasureError):
         charge_per_edge(np.linspace(0, 1, 5), current, edges)
+
+
+# EDGES FLAGGED READY
+from measure.spectrum import flagged_edges, readable_edges
+
+
+def test_flagged_edges_pick_ready_read_points():
+    time = np.linspace(0, 300e-9, 3001)
+    clock = np.where((time % 100e-9) < 50e-9, 1.2, 0.0)
+    ready = np.where(time > 160e-9, 1.2, 0.0)
+    assert np.allclose(readable_edges(time, clock, 1.2, 40e-9), [50e-9, 150e-9, 250e-9], atol=0.2e-9)
+    assert np.allclose(flagged_edges(time, clock, ready, 1.2, 40e-9), [150e-9, 250e-9], atol=0.2e-9)
+    assert flagged_edges(time, clock, 1.2 - ready, 1.2, 40e-9).size == 1
+    assert readable_edges(time, clock, 1.2, 60e-9).size == 2
+
+
+def test_flagged_edges_refuse_garbled_ready():
+    time = np.linspace(0, 300e-9, 3001)
+    clock = np.where((time % 100e-9) < 50e-9, 1.2, 0.0)
+    with pytest.raises(MeasureError):
+        flagged_edges(time, clock, np.full_like(time, np.nan), 1.2, 40e-9)
