@@ -34,6 +34,6 @@ tran 0.1n 800n
 set wr_singlescale
 set wr_vecnames
 wrdata sample.txt v(outp) v(outn) v(clk) v(ready) v(inputp) v(inputn)
-wrdata pair.txt v(clk) v(xdut.xcore.xota.tail) v(xdut.xcore.xota.n1p) v(xdut.xcore.xota.n1n)
+wrdata pair.txt v(xdut.xcore.xota.tail) v(xdut.xcore.xota.n1p) v(xdut.xcore.xota.n1n)
 .endc
 .end

@@ -32,7 +32,7 @@ def main():
 
     # INPUT PAIR HEADROOM IN HOLD
     pair = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "pair.txt",
-                       ["v(clk)", "v(xdut.xcore.xota.tail)", "v(xdut.xcore.xota.n1p)", "v(xdut.xcore.xota.n1n)"])
+                       ["v(xdut.xcore.xota.tail)", "v(xdut.xcore.xota.n1p)", "v(xdut.xcore.xota.n1n)"])
     tail = sample_at(pair["time"], pair["v(xdut.xcore.xota.tail)"], flagged + DELAY, "tail")
     drains = [sample_at(pair["time"], pair[f"v(xdut.xcore.xota.{net})"], flagged + DELAY, net) for net in ("n1p", "n1n")]
     print(f"pair_vds_min_v = {min(float((tail - drain).min()) for drain in drains):.4g}")

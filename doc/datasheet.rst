@@ -308,7 +308,7 @@ the bias starts, and by under 63 mV from 20 ns later at every corner (wake print
 
 .. image:: wake_ramp.png
 
-The drawn OTA core, 146.0 by 111.8 um.
+The drawn OTA core, 146.0 by 111.8 um, from ``make layout`` and ``make layout-plot`` on this landing.
 
 .. image:: ota_core_layout.png
 
@@ -320,8 +320,9 @@ Power-up and power-down
   stop in either state.
 - Drop pd to power up, with the clock running. The bias starts at once. The sequencer waits for two
   falling clock edges, precharges the bootstrap capacitors until the next rising edge, then starts the
-  first track phase. ready rises on the hold edge that ends that phase, between about 200 and 340 ns
-  after the release depending on where in the clock period it falls.
+  first track phase. ready rises on the hold edge that ends that phase, between about 200 and 300 ns
+  after the release depending on where in the clock period it falls. The first ready sample settles
+  at most 339 ns after the release (wake bench, every corner).
 - From pd high until the first track phase the top plates sit at vcm_in, the outputs are shorted and held
   at vcm, and the CMFB control line is held at its nominal level, so no loop is open while the bias
   ramps. The CMFB capacitors keep their charge through power-down through a keeper on vctrl.
@@ -365,8 +366,10 @@ labels, so they show no topology. This figure shows it, drawn from ``cells/ota_c
 - First stage: PMOS pair M1, M2 at 200 uA (M5), NMOS loads M3, M4 with a small cross-coupled pair M19,
   M20 for gain, and a local common-mode loop through R1, R2 and the loads' gates (cm1 to loadgate,
   joined at the top level).
-- Second stage: NMOS M6, M8 near 300 uA each, PMOS loads of which three quarters (M10, M11) are driven
-  by the CMFB and one quarter (M7, M9) is mirrored from a slice of the stage (M25 to M28).
+- Second stage: NMOS M6, M8 with PMOS loads of which three quarters (M10, M11) are driven by the CMFB
+  and one quarter (M7, M9) is mirrored from a slice of the stage (M25 to M28). In hold at typical the
+  core draws 1.01 mA (loop bench, ``ota_tran_ua``), 200 uA of it the tail by its mirror ratio and most
+  of the rest the two second stages.
 - Compensation: Cc 2.5 pF in series with the triode Rc M12, M13 on each side, and 0.8 pF on each
   output.
 
@@ -510,4 +513,4 @@ The flow bench takes the sequencer through the kit's stock OpenROAD flow with th
 and fast (1.32 V, -40 C) Liberty and a 5 % derate, and times the routed result at each corner. It gave
 no routing violation, a worst setup slack of 9.19 ns and a worst hold slack of 0.239 ns. The setup
 figure comes from a bound of a tenth of the period that we put on the asynchronous pd. The clocked
-paths have at least 29.5 ns.
+paths have at least 29.1 ns at the slow corner (the flow bench's timing report in the run above).
