@@ -39,116 +39,10 @@ set res {R1 {0.5 60} R2 {0.5 60}}
 set segments 4
 set out build/layout
 
-# GEOMETRY HELPERS
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um \
-        [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
-    paint $layer
-}
-proc hw {layer y x1 x2 {w 0.3}} { rect $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}] }
-proc vw {layer x y1 y2 {w 0.4}} { rect $layer [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2 }
-proc pad {layer x y {s 0.4}} { rect $layer [expr {$x-$s/2}] [expr {$y-$s/2}] [expr {$x+$s/2}] [expr {$y+$s/2}] }
-# via from metal n to metal n+1
-proc via {n x y {a 0.4} {b 0.4}} {
-    set lo m$n
-    set hi m[expr {$n+1}]
-    pad $lo $x $y $a
-    pad $hi $x $y $b
-    pad via$n $x $y 0.2
-}
-proc stack {x y from to} { for {set n $from} {$n < $to} {incr n} { via $n $x $y } }
-
-# DEVICE PLACEMENT
-proc fingerw {name} { global dev; lassign [dict get $dev $name] t w l ng; return [expr {$w / double($ng)}] }
-proc length {name} { global dev; return [lindex [dict get $dev $name] 2] }
-proc fingers {name} { global dev; return [lindex [dict get $dev $name] 3] }
-proc model {name} { global dev; return [lindex [dict get $dev $name] 0] }
-
-# one generator cell: wf finger width, nf fingers
-proc fet {inst type wf l nf x y {extra {}}} {
-    global fet
-    # shorter source and drain vias clear the gate bus on Metal2
-    set cover [expr {$l >= 0.42 ? 85 : 100}]
-    set p [dict merge [list w $wf l $l nf $nf guard 0 doports 0 conn_gates 1 topc 1 botc 1 \
-        viasrc $cover viadrn $cover] $extra]
-    set cell [magic::gencell_makecell sg13g2::sg13_lv_$type {*}$p]
-    load ota_core_build
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [g $x]um [g $y]um
-    identify $inst
-    set g2dc [expr {$wf < 0.30 ? 0.22 : 0.19}]
-    set g2pc [expr {($wf < 0.30 && $l < 0.30) ? 0.22 + (0.30 - $wf) / 2 : 0.22}]
-    if {$nf == 1} {
-        foreach side {1 -1} {
-            set yg [expr {$y + $side * ($wf / 2 + $g2pc)}]
-            rect m2 [expr {$x - 0.1}] $yg [expr {$x + 0.1}] [expr {$yg + $side * 0.35}]
-        }
-    }
-    set fet($inst) [dict create x $x y $y w $wf l $l nf $nf p [expr {$l + 2 * $g2dc}] \
-        gate [expr {$wf / 2 + $g2pc}] half [expr {$nf * ($l + 2 * $g2dc) / 2 + 0.15}]]
-}
-proc fv {inst key} { global fet; return [dict get $fet($inst) $key] }
-# x of source/drain column k (0 at the left)
-proc col {inst k} { return [expr {[fv $inst x] + ($k - [fv $inst nf] / 2.0) * [fv $inst p]}] }
-proc cols {inst parity} {
-    set r {}
-    for {set k $parity} {$k <= [fv $inst nf]} {incr k 2} { lappend r [col $inst $k] }
-    return $r
-}
-# via2 from every column of one parity (0 even, 1 odd, 2 all) to the m3 track at dy
-proc tap {inst parity dy} {
-    set y [expr {[fv $inst y] + $dy}]
-    if {$parity == 2} {
-        set xs [concat [cols $inst 0] [cols $inst 1]]
-    } else {
-        set xs [cols $inst $parity]
-    }
-    foreach x $xs { pad via2 $x $y 0.2 }
-}
-# via2 on the gate bus, top (1) or bottom (-1), with an m3 track over the device
-proc gtap {inst side {track 1}} {
-    set y [expr {[fv $inst y] + $side * [fv $inst gate]}]
-    set x [fv $inst x]
-    set h [expr {[fv $inst half] - 0.15}]
-    if {[fv $inst nf] == 1} {
-        pad via2 $x $y 0.2
-        if {$track} { hw m3 $y [expr {$x - 0.3}] [expr {$x + 0.3}] 0.3 }
-    } else {
-        set dxs [expr {$h >= 0.65 ? [list [expr {-$h + 0.2}] 0 [expr {$h - 0.2}]] : 0}]
-        foreach dx $dxs { pad via2 [expr {$x + $dx}] $y 0.2 }
-        if {$track} { hw m3 $y [expr {$x - $h}] [expr {$x + $h}] 0.3 }
-    }
-    return $y
-}
-
-# RINGS
-# ring of tap diffusion outside the box x1 y1 x2 y2
-proc ring {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} { set d nsd; set c nsc } else { set d psd; set c psc }
-    set b 0.5
-    foreach {a1 b1 a2 b2} [list [expr {$x1-$b}] [expr {$y1-$b}] [expr {$x2+$b}] $y1 \
-            [expr {$x1-$b}] $y2 [expr {$x2+$b}] [expr {$y2+$b}] \
-            [expr {$x1-$b}] $y1 $x1 $y2 $x2 $y1 [expr {$x2+$b}] $y2] {
-        rect $d $a1 $b1 $a2 $b2
-    }
-    set s 0.15
-    foreach {a1 b1 a2 b2} [list [expr {$x1-$b+$s}] [expr {$y1-$b+$s}] [expr {$x2+$b-$s}] [expr {$y1-$s}] \
-            [expr {$x1-$b+$s}] [expr {$y2+$s}] [expr {$x2+$b-$s}] [expr {$y2+$b-$s}] \
-            [expr {$x1-$b+$s}] [expr {$y1-$b+$s}] [expr {$x1-$s}] [expr {$y2+$b-$s}] \
-            [expr {$x2+$s}] [expr {$y1-$b+$s}] [expr {$x2+$b-$s}] [expr {$y2+$b-$s}]] {
-        rect m1 [expr {$a1-0.05}] [expr {$b1-0.05}] [expr {$a2+0.05}] [expr {$b2+0.05}]
-        rect $c $a1 $b1 $a2 $b2
-    }
-    if {$kind eq "n"} { rect nwell [expr {$x1-$b-0.4}] [expr {$y1-$b-0.4}] [expr {$x2+$b+0.4}] [expr {$y2+$b+0.4}] }
-}
-# tie a ring side at x (its centre line) to the m3 track at y
-proc tie {x y} { stack $x $y 1 3 }
+source [file join [file dirname [info script]] draw.tcl]
 
 # START
-cellname rename (UNNAMED) ota_core_build
-load ota_core_build
-box values 0 0 0 0
+begin ota_core
 
 proc hf {name {nf {}}} {
     set wf [fingerw $name]
@@ -547,14 +441,12 @@ vw m4 $xj $yA $yB
 via 3 $xj $yB
 
 # SENSE RESISTORS: four series bars each, R1 left and R2 right
-set rcell [magic::gencell_makecell sg13g2::rhigh w $rw l $lseg bar 0 guard 0 vias 0 doports 0]
-load ota_core_build
-box values 0 0 0 0
+set rcell [gen rhigh w $rw l $lseg bar 0 guard 0 vias 0 doports 0]
 foreach s {-1 1} {
     set xc [expr {-$s * $xR}]
     for {set k 0} {$k < $segments} {incr k} {
         set y [expr {$yA + 1.5 * $k}]
-        getcell $rcell 90 child 0 0 parent [g $xc]um [g $y]um
+        place $rcell $xc $y 90
         if {$k > 0} {
             set xl [expr {($k % 2) ? $xc + $s * $hx : $xc - $s * $hx}]
             rect m1 [expr {$xl - 0.15}] [expr {$y - 1.5}] [expr {$xl + 0.15}] $y
@@ -597,13 +489,11 @@ foreach {cc co s} {C5 C9 -1 C6 C10 1} {
     set side [dict get $cap $cc]
     set n [expr {int(ceil($side / 30.0))}]
     set us [expr {$side / $n}]
-    set ucell [magic::gencell_makecell sg13g2::cap_cmim w $us l $us doports 0]
-    load ota_core_build
-    box values 0 0 0 0
+    set ucell [gen cap_cmim w $us l $us doports 0]
     set cs [expr {$us + 1.2}]
     for {set i 0} {$i < $n} {incr i} {
         for {set j 0} {$j < $n} {incr j} {
-            getcell $ucell child 0 0 parent [g [expr {$s * (1.2 + ($i + 0.5) * $cs)}]]um [g [expr {$yCap - ($j + 0.5) * $cs}]]um
+            place $ucell [expr {$s * (1.2 + ($i + 0.5) * $cs)}] [expr {$yCap - ($j + 0.5) * $cs}]
         }
     }
     # join the top plates between units
@@ -628,10 +518,7 @@ foreach {cc co s} {C5 C9 -1 C6 C10 1} {
     set side9 [dict get $cap $co]
     set cs9 [expr {$side9 + 1.2}]
     set x9 [expr {$s * (1.2 + $n * $cs + 3.0 + $cs9 / 2)}]
-    set c9cell [magic::gencell_makecell sg13g2::cap_cmim w $side9 l $side9 doports 0]
-    load ota_core_build
-    box values 0 0 0 0
-    getcell $c9cell child 0 0 parent [g $x9]um [g [expr {$yCap - $cs9 / 2}]]um
+    place [gen cap_cmim w $side9 l $side9 doports 0] $x9 [expr {$yCap - $cs9 / 2}]
     set x9t [expr {$x9 - $s * ($cs9 / 2 - 2.5)}]
     rect m6 [expr {$x9t - 1.0}] [expr {$yCap - 0.8}] [expr {$x9t + 1.0}] [expr {$ystrip + 0.8}]
     pad via5 $x9t $ystrip 0.9
@@ -674,37 +561,6 @@ set ports [list \
     loadgate m3 [expr {$x3 + 0.35}] $ycm]
 
 # OUTPUT
-file mkdir $out
-select top cell
-flatten ota_core
-load ota_core
-set i 1
-foreach {name layer x y} $ports {
-    box values [g $x]um [g $y]um [g $x]um [g $y]um
-    label $name c $layer
-    port make $i
-    incr i
-}
-select clear
-drc check
-drc catchup
-puts "magic drc: [drc listall count total]"
-gds write $out/ota_core.gds
-save $out/ota_core
-
-# Magic writes rhigh without EXTBlock (111/0) and nSD (7/0): add both over every resistor
-set py [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-exec $py -c {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.top_cell()
-poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
-body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
-cover = (poly.interacting(body) + body).merged().sized(180)
-for number, datatype in ((111, 0), (7, 0)):
-    top.shapes(layout.layer(number, datatype)).insert(cover)
-layout.write(sys.argv[1])
-} $out/ota_core.gds
+finish ota_core $ports $out
+cover_resistors $out/ota_core.gds
 quit -noprompt
