@@ -1,4 +1,6 @@
 CELLS := ota_core cmfb bootswitch sampler bias clkgen
+# Every script in layout/ but the shared helpers draws one block
+DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory'
 PYTHON ?= python3
@@ -62,19 +64,19 @@ crossings: netlists logic
 
 # LAYOUT RULES
 .PHONY: rules
-rules: build/layout/ota_core.gds
-	$(PYTHON) -m measure.layout_rules $< ota_core
+rules: $(DRAWN:%=build/layout/%.gds)
+	@for cell in $(DRAWN); do $(PYTHON) -m measure.layout_rules build/layout/$$cell.gds $$cell || exit 1; done
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout layout-plot
-layout: build/layout/ota_core.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/ota_core.gds: layout/ota_core.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl > build/layout/ota_core.log 2>&1
-	@test -s $@ || { echo "magic wrote no GDS, see build/layout/ota_core.log"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS, see build/layout/$*.log"; exit 1; }
 
 layout-plot: doc/ota_core_layout.png
 
