@@ -1,12 +1,40 @@
 .subckt sampler vdd vss topp topn botp botn outp outn vcmin vcm ph1 ph1_b ph1e reset reset_b
 *! in vcmin vcm ph1 ph1_b ph1e reset reset_b
 * SAMPLING CAPACITORS
-C1 topp botp cap_cmim w=44.7u l=44.7u ; Cs 3 pF, a feedback factor near 0.75 against the Miller input capacitance
-C2 topn botn cap_cmim w=44.7u l=44.7u ; matched to C1
-C3 botp vss cparasitic c=40f ; bottom plate to substrate
-C4 botn vss cparasitic c=40f ; bottom plate to substrate
-C5 topp vss cparasitic c=10f ; top-plate wire
-C6 topn vss cparasitic c=10f ; top-plate wire
+* Each Cs of 3 pF is 16 equal units, drawn in a common-centroid array with a ring of dummies on vss.
+* The upper plate, named first, is the summing node: the Metal5 lower plate shields it from the substrate.
+C1 topp botp cap_cmim w=11.14u l=11.14u ; Cs 3 pF in 16 units of 188 fF, a feedback factor near 0.75 against the Miller input capacitance
+C2 topp botp cap_cmim w=11.14u l=11.14u ; unit of Cs on topp
+C3 topp botp cap_cmim w=11.14u l=11.14u ; unit of Cs on topp
+C4 topp botp cap_cmim w=11.14u l=11.14u ; unit of Cs on topp
+C5 topp botp cap_cmim w=11.14u l=11.14u ; unit of Cs on topp
+C6 topp botp cap_cmim w=11.14u l=11.14u ; unit of Cs on topp
+C7 topp botp cap_cmim w=11.14u l=11.14u ; unit of Cs on topp
+C8 topp botp cap_cmim w=11.14u l=11.14u ; unit of Cs on topp
+C9 topp botp cap_cmim w=11.14u l=11.14u ; unit of Cs on topp
+C10 topp botp cap_cmim w=11.14u l=11.14u ; unit of Cs on topp
+C11 topp botp cap_cmim w=11.14u l=11.14u ; unit of Cs on topp
+C12 topp botp cap_cmim w=11.14u l=11.14u ; unit of Cs on topp
+C13 topp botp cap_cmim w=11.14u l=11.14u ; unit of Cs on topp
+C14 topp botp cap_cmim w=11.14u l=11.14u ; unit of Cs on topp
+C15 topp botp cap_cmim w=11.14u l=11.14u ; unit of Cs on topp
+C16 topp botp cap_cmim w=11.14u l=11.14u ; unit of Cs on topp
+C17 topn botn cap_cmim w=11.14u l=11.14u ; matched to C1 to C16
+C18 topn botn cap_cmim w=11.14u l=11.14u ; unit of Cs on topn
+C19 topn botn cap_cmim w=11.14u l=11.14u ; unit of Cs on topn
+C20 topn botn cap_cmim w=11.14u l=11.14u ; unit of Cs on topn
+C21 topn botn cap_cmim w=11.14u l=11.14u ; unit of Cs on topn
+C22 topn botn cap_cmim w=11.14u l=11.14u ; unit of Cs on topn
+C23 topn botn cap_cmim w=11.14u l=11.14u ; unit of Cs on topn
+C24 topn botn cap_cmim w=11.14u l=11.14u ; unit of Cs on topn
+C25 topn botn cap_cmim w=11.14u l=11.14u ; unit of Cs on topn
+C26 topn botn cap_cmim w=11.14u l=11.14u ; unit of Cs on topn
+C27 topn botn cap_cmim w=11.14u l=11.14u ; unit of Cs on topn
+C28 topn botn cap_cmim w=11.14u l=11.14u ; unit of Cs on topn
+C29 topn botn cap_cmim w=11.14u l=11.14u ; unit of Cs on topn
+C30 topn botn cap_cmim w=11.14u l=11.14u ; unit of Cs on topn
+C31 topn botn cap_cmim w=11.14u l=11.14u ; unit of Cs on topn
+C32 topn botn cap_cmim w=11.14u l=11.14u ; unit of Cs on topn
 * TOP-PLATE SWITCHES
 M1 topp ph1e vcmin vss sg13_lv_nmos w=4u l=0.13u ng=2 ; vcmin near 0.3 V, so NMOS alone
 M2 topn ph1e vcmin vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to M1
