@@ -58,12 +58,12 @@ proc fet {inst type wf l nf x y {extra {}}} {
     set g2pc [expr {($wf < 0.30 && $l < 0.30) ? 0.22 + (0.30 - $wf) / 2 : 0.22}]
     if {$nf == 1} {
         foreach side {1 -1} {
-            set yg [expr {$y + $side * ($wf / 2 + $g2pc)}]
+            set yg [expr {$y + $side * (double($wf) / 2 + $g2pc)}]
             rect m2 [expr {$x - 0.1}] $yg [expr {$x + 0.1}] [expr {$yg + $side * 0.35}]
         }
     }
     set fet($inst) [dict create x $x y $y w $wf l $l nf $nf p [expr {$l + 2 * $g2dc}] \
-        gate [expr {$wf / 2 + $g2pc}] half [expr {$nf * ($l + 2 * $g2dc) / 2 + 0.15}]]
+        gate [expr {double($wf) / 2 + $g2pc}] half [expr {$nf * ($l + 2 * $g2dc) / 2 + 0.15}]]
 }
 proc fv {inst key} { global fet; return [dict get $fet($inst) $key] }
 # x of source/drain column k (0 at the left)
