@@ -35,6 +35,7 @@ set dev {
 }
 # cap_cmim sides in um, rhigh width and length in um
 set cap {C5 40.8 C6 40.8 C9 23.1 C10 23.1}
+lappend cap C11 11.5 C12 11.5
 set res {R1 {0.5 60} R2 {0.5 60}}
 set segments 4
 set out build/layout
@@ -472,6 +473,25 @@ ring p -$pin $pbot $pin $ptop
 set ringB [expr {$pin + 0.25}]
 hw m3 $yB -$ringB [expr {[col M18 0] + 0.1}] 0.24
 tie -$ringB $yB
+
+# LEAD CAPACITORS: C11 over R1 and C12 over R2, n1 on the Metal5 plate, cm1 on the top plate
+set side [dict get $cap C11]
+set lcell [gen cap_cmim w $side l $side doports 0]
+set plate [expr {$side / 2 + 0.6}]
+set yL [expr {$pbot + 0.3 + $plate}]
+foreach s {-1 1} {
+    set xc [expr {-$s * $xR}]
+    set xt [expr {$xc - $s * $hx}]
+    place $lcell $xc $yL
+    # n1 end of the resistor up to the plate
+    stack $xt $yA 3 5
+    rect m5 [expr {$xc - $s * ($plate - 0.1)}] [expr {$yA - 0.3}] [expr {$xt - $s * 0.2}] [expr {$yA + 0.3}]
+    # top plate across to the cm1 strip
+    set xv [expr {$xt - $s * 0.9}]
+    pad m5 $xv $ytop 1.1
+    pad via5 $xv $ytop 0.9
+    rect m6 $xc [expr {$ytop - 1.0}] [expr {$xv - $s * 1.0}] [expr {$ytop + 1.0}]
+}
 
 # TRUNKS
 foreach {x ys} [list $xn1 [list $yA [expr {$yA + 0.6}] $ygB [expr {$yC + 1.5}] [expr {$yD + 0.5}] [expr {$yE - 0.5}]] \
