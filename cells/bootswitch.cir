@@ -8,12 +8,9 @@ X4 release close vdd vss sg13g2_inv_1 ; one stage behind close, holds bottom
 * SWITCH
 M1 a gate b bottom sg13_lv_nmos w=20u l=0.13u ng=8 ; 70 Ohm at slow_hot, small injection
 M2 a gate bottom bottom sg13_lv_nmos w=4u l=0.13u ng=2 ; carries bottom plate to a when on
-C2 gate vss cparasitic c=6f ; estimated gate wire load
-C3 bottom vss cparasitic c=10f ; estimated wire and isolated well
 * BOOTSTRAP
 C1 top bottom cap_cmim w=17u l=17u ; boost near 0.85 vdd
 M3 vdd gate top top sg13_lv_pmos w=4u l=0.13u ng=2 ; clamps top near vdd at turn-off
-C4 top vss cparasitic c=5f ; estimated wire and n-well load
 * GATE DRIVE
 M4 gate link top top sg13_lv_pmos w=4.5u l=0.26u ng=2 ; long for pd leakage, gate up in 0.9 ns
 M5 link gate top top sg13_lv_pmos w=1u l=0.13u ; turns M4 off, loses to M6
