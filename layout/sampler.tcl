@@ -1,8 +1,8 @@
 # DEVICES
 # w is the total width in um, ng the number of fingers, as in cells/sampler.cir
 set dev {
-    M1  {nmos 4  0.13 2}
-    M2  {nmos 4  0.13 2}
+    M1  {nmos 12 0.13 6}
+    M2  {nmos 12 0.13 6}
     M3  {nmos 2  0.13 1}
     M4  {nmos 2  0.13 1}
     M5  {nmos 16 1    8}
@@ -145,7 +145,7 @@ hw m4 $ybotn [expr {[lindex $ncols 0] - 0.3}] [expr {-$xbot + 0.3}] 0.6
 # Distances from the axis: every device on the left has its mirror on the right.
 set yN [expr {-$yring - $dhalf - 6.0}]
 set a3 [expr {$xring + 3.5}]
-set a1 [expr {$a3 - 3.0}]
+set a1 [expr {$a3 - 4.0}]
 set a11 [expr {-$xbot}]
 set a7 15.0
 foreach {m n a} [list M3 M4 $a3 M1 M2 $a1 M11 M13 $a11 M7 M9 $a7] {
