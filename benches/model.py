@@ -20,6 +20,8 @@ MODEL = ROOT / "model"
 SOURCES = [MODEL / "gensa.sv", ROOT / "rtl" / "wake_sequencer.sv"]
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 DELAY = 40e-9
+# earlier reads of the step, where the model's trajectory shows
+EARLY = (20e-9, 30e-9)
 LEVELS = 5
 RECORD = 4096
 # 1983 is odd, so coprime with 4096: every sample falls at its own phase of the tone. It lies next to
@@ -162,6 +164,9 @@ def transistor(folder, vdd, kit, cpu):
     if abs(settle - printed["settle_pct"]) > 1e-4 * abs(printed["settle_pct"]):
         raise BenchError(f"settling error {settle:.5g} % here, {printed['settle_pct']:.5g} % from step_post.py")
     values["transistor_settle_pct"] = settle
+    for early in EARLY:
+        values[f"transistor_settle_{early * 1e9:.0f}ns_pct"] = extract.step_settling(
+            time, diff, step["v(clk)"], step["v(ready)"], vdd, early)
     edge = extract.hold_edge(time, step["v(clk)"], step["v(ready)"], vdd)
     phase = read_wrdata(folder / "step" / "model_phase.txt", ["v(clk)", "v(xdut.xcore.ph2)"])
     delay = extract.phase_delay(phase["time"], phase["v(clk)"], phase["v(xdut.xcore.ph2)"], vdd, edge)
@@ -228,6 +233,9 @@ def model(folder, vdd, parameters, release_ns, cpu):
     step = read_wrdata(folder / "step.txt", ["outp", "outn", "clk", "ready"])
     values["model_settle_pct"] = extract.step_settling(step["time"], step["outp"] - step["outn"], step["clk"],
                                                        step["ready"], vdd)
+    for early in EARLY:
+        values[f"model_settle_{early * 1e9:.0f}ns_pct"] = extract.step_settling(
+            step["time"], step["outp"] - step["outn"], step["clk"], step["ready"], vdd, early)
 
     # READY AFTER THE TRANSISTOR WAKE RUN'S RELEASE
     vvp(folder, "wake", MODEL / "step_bench.sv", quiet + [f"+release_ns={release_ns:.6f}", "+wave=wake.txt"], cpu)
@@ -268,6 +276,11 @@ def main():
     print(f"settle_delta_pp = {delta:.5g}")
     print(f"transistor_settle_pct = {measured['transistor_settle_pct']:.5g}")
     print(f"model_settle_pct = {simulated['model_settle_pct']:.5g}")
+    for early in EARLY:
+        name = f"settle_{early * 1e9:.0f}ns"
+        print(f"{name}_delta_pp = {abs(simulated[f'model_{name}_pct'] - measured[f'transistor_{name}_pct']):.5g}")
+        print(f"transistor_{name}_pct = {measured[f'transistor_{name}_pct']:.5g}")
+        print(f"model_{name}_pct = {simulated[f'model_{name}_pct']:.5g}")
     for line in lines:
         print(line)
     print(f"transistor_ready_ns = {measured['transistor_ready_ns']:.5g}")

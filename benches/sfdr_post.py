@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.spectrum import flagged_edges, held_samples, sfdr_db
 from measure.wrdata import read_wrdata
-from stress_post import largest_device_voltage
+from stress_post import largest_device_voltage, largest_junction_bias
 
 RECORD = 64
 TONE_BIN = 31
@@ -26,6 +26,9 @@ def main():
     volts, device, pair = largest_device_voltage(Path(os.environ["SIGNOFF_DIR"]) / "stress.txt")
     print(f"largest device voltage {volts:.4g} V on {device} {pair}")
     print(f"device_max_v = {volts:.5g}")
+    volts, junction = largest_junction_bias(Path(os.environ["SIGNOFF_DIR"]) / "stress.txt")
+    print(f"largest junction forward bias {volts * 1e3:.4g} mV at {junction}")
+    print(f"junction_forward_mv = {volts * 1e3:.4g}")
     print(f"sfdr_db = {sfdr_db(samples, TONE_BIN):.5g}")
 
 

@@ -46,27 +46,3 @@ def largest_voltage(nets, devices=BOOTSWITCH):
     if worst[0] < 0:
         raise MeasureError("no device terminals given")
     return worst
-
-
-def charge_per_edge(time, current, edges):
-    """Largest forward charge in any window from one clock edge to the next.
-
-    current is the junction current, positive when forward; reverse leakage counts as zero.
-    """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    edges = np.sort(np.asarray(edges, dtype=float))
-    if time.size < 2 or time.size != current.size:
-        raise MeasureError("junction current and time differ in length or hold under two points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise MeasureError("junction current is not a finite waveform")
-    if edges.size < 2:
-        raise MeasureError("fewer than two clock edges")
-    forward = np.clip(current, 0.0, None)
-    worst = 0.0
-    for start, stop in zip(edges[:-1], edges[1:]):
-        inside = (time >= start) & (time <= stop)
-        if np.count_nonzero(inside) < 2:
-            raise MeasureError(f"no samples between edges at {start:.4g} s and {stop:.4g} s")
-        worst = max(worst, float(np.trapezoid(forward[inside], time[inside])))
-    return worst

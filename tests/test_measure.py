@@ -666,32 +666,6 @@ def test_relative_change_refuses_bad_values(operating, settled):
         relative_change(operating, settled)
 
 
-# JUNCTION CHARGE AT CLOCK EDGES
-from measure.stress import charge_per_edge
-
-
-def test_charge_per_edge_known_pulses():
-    time = np.linspace(0, 40e-9, 4001)
-    current = np.zeros_like(time)
-    current[(time >= 5e-9) & (time <= 7e-9)] = 1e-6
-    current[(time >= 25e-9) & (time <= 26e-9)] = 1e-6
-    edges = [0, 10e-9, 20e-9, 30e-9, 40e-9]
-    assert charge_per_edge(time, current, edges) == pytest.approx(2e-15, rel=0.02)
-    assert charge_per_edge(time, current[::-1], edges) == pytest.approx(2e-15, rel=0.02)
-
-
-def test_charge_per_edge_ignores_reverse_leakage():
-    time = np.linspace(0, 20e-9, 2001)
-    current = np.full_like(time, -1e-6)
-    assert charge_per_edge(time, current, [0, 10e-9, 20e-9]) == 0.0
-
-
-@pytest.mark.parametrize("current, edges", [(np.full(5, np.nan), [0, 1]), (np.zeros(4), [0, 1]), (np.zeros(5), [0.5])])
-def test_charge_per_edge_refuses_bad_input(current, edges):
-    with pytest.raises(MeasureError):
-        charge_per_edge(np.linspace(0, 1, 5), current, edges)
-
-
 # EDGES FLAGGED READY
 from measure.spectrum import flagged_edges, readable_edges
 
