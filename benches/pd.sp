@@ -31,6 +31,9 @@ xloadp outp 0 load
 xloadn outn 0 load
 
 
+* KLU: the same figures in less CPU, from a run with and without it at typical
+.option klu
+
 .control
 save i(vdd) i(vmeter) v(outp) v(outn) v(xdut.xcore.xcmfb.sense) v(xdut.xcore.xcmfb.ap) v(xdut.xcore.xcmfb.bp) v(xdut.xcore.xcmfb.an) v(xdut.xcore.xcmfb.bn) v(xdut.xcore.vctrl)
 tran 5n 5.6u

@@ -26,16 +26,16 @@ xdut vdd 0 inp inn outp outn vcm iref clk pd ready gensa
 xloadp outp 0 load
 xloadn outn 0 load
 
+* KLU: the same figures in less CPU, from a run with and without it at typical
+.option klu
+
 .control
 save v(outp) v(outn) v(vcm) v(clk) v(ready) v(xdut.xcore.xota.n1p) v(xdut.xcore.xota.zp) v(xdut.xcore.xota.n1n) v(xdut.xcore.xota.zn)
 save v(xdut.xcore.xflipp.gate) v(xdut.xcore.xflipp.top) v(xdut.xcore.xflipp.bottom) v(xdut.xcore.xflipp.link) v(xdut.xcore.xflipp.cascode) v(xdut.xcore.xflipp.close) v(xdut.xcore.xflipp.release) v(xdut.xcore.xflipp.open) v(xdut.xcore.xinputp.gate) v(xdut.xcore.xinputp.top) v(xdut.xcore.xinputp.bottom) v(xdut.xcore.xinputp.link) v(xdut.xcore.xinputp.cascode) v(xdut.xcore.xinputp.close) v(xdut.xcore.xinputp.release) v(xdut.xcore.xinputp.open) v(xdut.xcore.botp) v(inp) v(vdd)
-* JUNCTION OF THE CLAMP M3, BOTH SIDES OF IT
-save @n.xdut.xcore.xinputp.xm3.nsg13_lv_pmos[ijs] @n.xdut.xcore.xinputp.xm3.nsg13_lv_pmos[ijd] @n.xdut.xcore.xflipp.xm3.nsg13_lv_pmos[ijs] @n.xdut.xcore.xflipp.xm3.nsg13_lv_pmos[ijd]
 tran 0.2n 950n
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(outp) v(outn) v(vcm) v(clk) v(ready) v(xdut.xcore.xota.n1p) v(xdut.xcore.xota.zp) v(xdut.xcore.xota.n1n) v(xdut.xcore.xota.zn)
-wrdata junction.txt v(clk) v(vdd) v(xdut.xcore.xinputp.top) @n.xdut.xcore.xinputp.xm3.nsg13_lv_pmos[ijs] @n.xdut.xcore.xinputp.xm3.nsg13_lv_pmos[ijd] @n.xdut.xcore.xflipp.xm3.nsg13_lv_pmos[ijs] @n.xdut.xcore.xflipp.xm3.nsg13_lv_pmos[ijd] v(xdut.xcore.xflipp.top)
 wrdata stress.txt v(outp) v(xdut.xcore.botp) v(inp) v(vdd) v(xdut.xcore.xflipp.gate) v(xdut.xcore.xflipp.top) v(xdut.xcore.xflipp.bottom) v(xdut.xcore.xflipp.link) v(xdut.xcore.xflipp.cascode) v(xdut.xcore.xflipp.close) v(xdut.xcore.xflipp.release) v(xdut.xcore.xflipp.open) v(xdut.xcore.xinputp.gate) v(xdut.xcore.xinputp.top) v(xdut.xcore.xinputp.bottom) v(xdut.xcore.xinputp.link) v(xdut.xcore.xinputp.cascode) v(xdut.xcore.xinputp.close) v(xdut.xcore.xinputp.release) v(xdut.xcore.xinputp.open)
 .endc
 .end

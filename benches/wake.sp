@@ -30,6 +30,9 @@ xloadn outn 0 load
 * A looser tolerance keeps the three releases within the CPU budget.
 .option reltol=3e-4
 
+* KLU: the same figures in less CPU, from a run with and without it at typical
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
