@@ -65,7 +65,7 @@ crossings: netlists logic
 # LAYOUT RULES
 .PHONY: rules
 rules: $(DRAWN:%=build/layout/%.gds)
-	@for cell in $(DRAWN); do $(PYTHON) -m measure.layout_rules build/layout/$$cell.gds $$cell || exit 1; done
+	@for cell in $(DRAWN); do echo "$$cell:"; $(PYTHON) -m measure.layout_rules build/layout/$$cell.gds $$cell || exit 1; done
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -78,7 +78,10 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS, see build/layout/$*.log"; exit 1; }
 
-layout-plot: doc/ota_core_layout.png
+layout-plot: doc/ota_core_layout.png doc/drawn_blocks.png
+
+doc/drawn_blocks.png: $(DRAWN:%=build/layout/%.gds) scripts/plot_layouts.py
+	$(PYTHON) scripts/plot_layouts.py $@ $(DRAWN:%=build/layout/%.gds)
 
 doc/ota_core_layout.png: build/layout/ota_core.gds
 	$(PYTHON) -c "import sys, os, klayout.lay as lay; v = lay.LayoutView(); v.load_layout(sys.argv[1], 0); \

@@ -156,7 +156,7 @@ def first_stage(sheet):
     sheet.switch(centre - 0.45, centre + 0.45, clear)
     sheet.wire((centre + 0.45, clear), (n1p, clear))
     sheet.dot((n1n, clear), (n1p, clear))
-    sheet.axis.text(centre, clear - 0.2, "M21 to M24\nph1, reset", ha="center", va="top", fontsize=7.5)
+    sheet.axis.text(n1n - 0.1, clear, "M21 to M24\nph1, reset", ha="right", va="center", fontsize=7.5)
 
     # COMMON-MODE SENSE
     sense = 5.2
@@ -165,6 +165,14 @@ def first_stage(sheet):
     sheet.wire((centre - 0.35, sense), (centre + 0.35, sense))
     sheet.dot((centre, sense), (n1n, sense), (n1p, sense))
     sheet.net(centre, sense - 0.2, "cm1", ha="center", va="top")
+    lead = sense + 0.8
+    for name, outer, inner in (("C12", n1n, centre - 0.35), ("C11", n1p, centre + 0.35)):
+        nets = ("cm1", "n1n" if outer == n1n else "n1p")
+        left, right = sheet.capacitor(name, nets, (outer + inner) / 2, lead, vertical=False)
+        near, far = (left, right) if outer < inner else (right, left)
+        sheet.wire((outer, sense), (outer, lead), near)
+        sheet.wire(far, (inner, lead), (inner, sense))
+        sheet.dot((inner, sense))
 
     # LOADS AND THE CROSS-COUPLED PAIR
     loads, rail = 2.3, 3.7

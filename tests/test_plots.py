@@ -150,7 +150,7 @@ def drawn_devices():
 
 def test_topology_matches_the_netlist():
     devices = plot_topology.netlist_devices(ROOT / "cells" / "ota_core.cir")
-    assert len(devices) == 37
+    assert len(devices) == 39
     assert plot_topology.mismatches(drawn_devices(), devices) == []
 
 
@@ -184,3 +184,43 @@ def test_bad_input_fails(tmp_path, script, arguments, name):
     assert script.removesuffix(".py") in run.stderr and name in run.stderr
     assert "Traceback" not in run.stderr
     assert not output.exists()
+
+
+# DRAWN BLOCKS SIDE BY SIDE
+import klayout.db as kdb
+import plot_layouts
+
+
+def write_block(path, name, width, height):
+    """A GDS with one top cell holding one Metal1 box of the given size, at an offset origin."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    cell.shapes(layout.layer(8, 0)).insert(kdb.DBox(5.0, -3.0, 5.0 + width, -3.0 + height))
+    layout.write(str(path))
+    return path
+
+
+def test_layouts_in_a_row_at_one_scale(tmp_path):
+    wide = write_block(tmp_path / "wide.gds", "wide", 100.0, 40.0)
+    narrow = write_block(tmp_path / "narrow.gds", "narrow", 10.0, 60.0)
+    layout = plot_layouts.side_by_side([wide, narrow])
+    boxes = [instance.dbbox() for instance in layout.top_cell().each_inst()]
+    assert [round(box.width(), 3) for box in boxes] == [100.0, 10.0]
+    assert [round(box.height(), 3) for box in boxes] == [40.0, 60.0]
+    assert all(abs(box.bottom) < 1e-6 for box in boxes)
+    assert boxes[0].left == pytest.approx(0.0)
+    assert boxes[1].left == pytest.approx(100.0 + plot_layouts.GAP_UM)
+    swapped = plot_layouts.side_by_side([narrow, wide])
+    reversed_boxes = [instance.dbbox() for instance in swapped.top_cell().each_inst()]
+    assert reversed_boxes[1].left == pytest.approx(plot_layouts.LABEL_UM + plot_layouts.GAP_UM)
+
+
+def test_layouts_refuse_missing_and_empty(tmp_path):
+    with pytest.raises(SystemExit):
+        plot_layouts.side_by_side([tmp_path / "missing.gds"])
+    layout = kdb.Layout()
+    layout.create_cell("empty")
+    layout.write(str(tmp_path / "empty.gds"))
+    with pytest.raises(SystemExit):
+        plot_layouts.side_by_side([tmp_path / "empty.gds"])
