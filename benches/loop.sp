@@ -133,7 +133,19 @@ btopnfilter topnraw 0 v=v(topn)
 rtopnfilter topnraw topndc 1
 ctopnfilter topndc 0 1e9
 
+* FLIP-AROUND SWITCH COPY
+* The extracted switch's devices carry no stable names, so the on-resistance in the operating point comes
+* from a copy whose gate is held as the flip-around gates are, carrying 100 uA.
+vprobea probea 0 {vdd/2}
+xprobe probea probeb high low low low vdd 0 bootswitch
+iprobe probeb 0 dc 100u
+bgateprobe xprobe.gate 0 i=1u*(v(gateprobedc)-v(probea)-boost)
+bgateprobefilter gateproberaw 0 v=v(xprobe.gate)
+rgateprobefilter gateproberaw gateprobedc 1
+cgateprobefilter gateprobedc 0 1e9
+
 * STARTING GUESS
+.nodeset v(xprobe.gate)={vdd/2+boost} v(xprobe.top)={vdd/2+boost}
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(ctrl)={vdd/2} v(ctrlreturn)={vdd/2} v(common)={vdd/2}
 .nodeset v(xflipp.gate)={vdd/2+boost} v(xflipn.gate)={vdd/2+boost} v(xflipp.top)={vdd/2+boost} v(xflipn.top)={vdd/2+boost}
 .nodeset v(xota.n1p)=0.45 v(xota.n1n)=0.45 v(cm1)=0.45 v(loadgate)=0.45 v(xota.zp)=0.45 v(xota.zn)=0.45 v(xota.s)=0.47 v(xota.g)=0.07
@@ -159,11 +171,10 @@ alterparam boost=$boost_value
 alterparam part=2
 reset
 
-save all @n.xflipp.xm1.nsg13_lv_nmos[gds]
 op
 set opplot = $curplot
 let vg_v = v(xota.g)
-let ron_op_ohm = 1/@n.xflipp.xm1.nsg13_lv_nmos[gds]
+let ron_op_ohm = (v(probea)-v(probeb))/100u
 let offset_v = v(outp)-v(outn)
 let outcm_v = (v(outp)+v(outn))/2
 let s_minus_n1_mv = (v(xota.s)-(v(xota.n1p)+v(xota.n1n))/2)*1e3

@@ -26,6 +26,9 @@ xdut vdd 0 inp inn outp outn vcm iref clk pd ready gensa
 xloadp outp 0 load
 xloadn outn 0 load
 
+* KLU: the same figures in less CPU, from a run with and without it at typical
+.option klu
+
 .control
 save v(outp) v(outn) v(clk) v(ready) v(vdd)
 tran 0.2n 440n
