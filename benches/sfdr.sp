@@ -26,12 +26,16 @@ xdut vdd 0 inp inn outp outn vcm iref clk pd ready gensa
 xloadp outp 0 load
 xloadn outn 0 load
 
-* A looser tolerance keeps the 7 us run within its CPU budget, and its numerical spurs lie near -78 dBc.
+* A looser tolerance and a 1 ns step keep the 7 us run within its CPU budget. At slow_cold this bench gives
+* 86.6 dB with its other spurs near -87 dBc, and the same deck at reltol 1e-4 gives 82.1 dB with them below
+* -98 dBc (scratch runs of 2026-12-26). A 0.5 ns step left spurs near -75 dBc at typical.
 .option reltol=1e-3
+* KLU: the same figures in less CPU, from a run with and without it at typical
+.option klu
 
 .control
 save v(outp) v(outn) v(clk) v(ready) v(xdut.xcore.xflipp.gate) v(xdut.xcore.xflipp.top) v(xdut.xcore.xflipp.bottom) v(xdut.xcore.xflipp.link) v(xdut.xcore.xflipp.cascode) v(xdut.xcore.xflipp.close) v(xdut.xcore.xflipp.release) v(xdut.xcore.xflipp.open) v(xdut.xcore.xinputp.gate) v(xdut.xcore.xinputp.top) v(xdut.xcore.xinputp.bottom) v(xdut.xcore.xinputp.link) v(xdut.xcore.xinputp.cascode) v(xdut.xcore.xinputp.close) v(xdut.xcore.xinputp.release) v(xdut.xcore.xinputp.open) v(xdut.xcore.botp) v(inp) v(vdd)
-tran 0.5n 7u
+tran 1n 7u
 set wr_singlescale
 set wr_vecnames
 wrdata sfdr.txt v(outp) v(outn) v(clk) v(ready)
