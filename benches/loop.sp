@@ -153,6 +153,9 @@ cgateprobefilter gateprobedc 0 1e9
 
 .endif
 
+* KLU: the same figures in less CPU, from a run with and without it at typical
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
