@@ -36,9 +36,9 @@ devices:
 	$(PYTHON) scripts/device_table.py --output doc/devices.rst
 
 # PLOTS
-# Sign-off runs with ota_core as its extracted layout, two ngspice runs at a time
+# Sign-off runs with the drawn blocks extracted, two ngspice runs at a time
 STEP_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
-EXTRACTED := ota_core as extracted layout (make plots)
+EXTRACTED := four blocks extracted (make plots)
 
 plots: netlists logic layout layout-plot
 	signoff sim signoff/gensa.toml step --corner typical,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 2 --out build/plots/step

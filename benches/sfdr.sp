@@ -26,9 +26,10 @@ xdut vdd 0 inp inn outp outn vcm iref clk pd ready gensa
 xloadp outp 0 load
 xloadn outn 0 load
 
-* A looser tolerance and a 1 ns step keep the 7 us run within its CPU budget. At slow_cold this bench gives
-* 86.6 dB with its other spurs near -87 dBc, and the same deck at reltol 1e-4 gives 82.1 dB with them below
-* -98 dBc (scratch runs of 2026-12-26). A 0.5 ns step left spurs near -75 dBc at typical.
+* A looser tolerance and a 1 ns step keep the 7 us run within its CPU budget. Its own spurs lie near
+* -87 dBc at slow_cold and near -78 dBc at fast_cold. The same deck at reltol 1e-4 gives 82.1 and 100.5 dB
+* there, with every spur but HD3 below -98 dBc (scratch runs of 2026-12-26). A 0.5 ns step left spurs near
+* -75 dBc at typical.
 .option reltol=1e-3
 * KLU: the same figures in less CPU, from a run with and without it at typical
 .option klu

@@ -76,12 +76,12 @@ against passives of the other corner) are run outside CI by ``make crossings``. 
 Results
 -------
 
-The figures come from the clean-clone ``.ci/run`` of 2026-12-25 on commit 83d411c, whose circuit and
-benches are those of this landing. It runs two sign-offs, both of which ended SIGNOFF PASS: the gensa
-sign-off of the whole circuit (its table is ``build/signoff/gensa/spec/table.md``) and the ota_core
-sign-off of the drawn core alone. In every transistor bench ota_core is its extracted layout (Magic,
-capacitance only) and the other cells are schematics with junction areas and estimated wire loads.
-The model's parameters below come from the same run.
+The figures come from the sign-off runs of 2026-12-26 on commit 4ca2e37, whose circuit is that of this
+landing: the gensa sign-off of the whole circuit (its table is ``build/signoff/gensa/spec/table.md``),
+the ota_core sign-off of the drawn core alone, and one sign-off for each other drawn block. In every
+transistor bench of the whole circuit bootswitch, sampler, cmfb and ota_core are their extracted
+layouts (Magic, capacitance only), and bias and clkgen are schematics with junction areas and estimated
+wire loads. The model's parameters below come from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -95,98 +95,98 @@ The model's parameters below come from the same run.
      - Run
    * - Held sample against input, typical
      - at most 0.5 %
-     - 0.22 %
+     - 0.21 %
      - typical
-     - extracted core
+     - four blocks extracted
      - gensa sign-off
    * - Held sample against input, every corner
      - at most 0.5 %
-     - 0.33 %
-     - slow_hot, 0.14 to 0.33 %
-     - extracted core
+     - 0.32 %
+     - slow_hot, 0.14 to 0.32 %
+     - four blocks extracted
      - gensa sign-off
    * - Settling 40 ns after the hold edge, 1 V step
      - at most 0.1 %
-     - 0.034 %
-     - slow_cold, 0.004 to 0.034 %
-     - extracted core
+     - 0.013 %
+     - slow_cold, 0.00021 to 0.013 %
+     - four blocks extracted
      - gensa sign-off
    * - Settling, stretch bar
      - at most 0.05 %
-     - 0.034 %
+     - 0.013 %
      - slow_cold
-     - extracted core
+     - four blocks extracted
      - gensa sign-off
    * - Phase margin, hold loop
      - at least 60 deg
-     - 80.7 deg
-     - fast_hot, 80.7 to 95.2 deg
-     - extracted core
+     - 77.3 deg
+     - fast_hot, 77.3 to 90.3 deg
+     - four blocks extracted
      - gensa sign-off
    * - Phase margin, common-mode loop
      - at least 45 deg
-     - 77.7 deg
-     - fast_cold, 77.7 to 86.2 deg
-     - extracted core
+     - 103.2 deg
+     - fast_hot, 103.2 to 107.1 deg
+     - four blocks extracted
      - gensa sign-off
    * - SFDR, 64 samples, 4.84375 MHz
      - at least 60 dB
-     - 65.7 dB
-     - slow_cold, 65.7 to 73.8 dB
-     - extracted core
+     - 78.0 dB
+     - fast_cold, 78.0 to 92.6 dB
+     - four blocks extracted
      - gensa sign-off
    * - SFDR over 6 mismatch samples
      - at least 60 dB
-     - 74.3 dB
-     - typical, 74.3 to 79.5 dB
-     - extracted core
+     - 78.4 dB
+     - typical, 78.4 to 93.3 dB
+     - four blocks extracted
      - gensa sign-off
    * - Power-down release to the first ready sample's settle point
      - at most 500 ns
      - 339 ns
      - every corner
-     - extracted core
+     - four blocks extracted
      - gensa sign-off
    * - Error of the first ready sample
      - at most 0.1 %
-     - 0.0060 %
+     - 0.0073 %
      - slow_hot
-     - extracted core
+     - four blocks extracted
      - gensa sign-off
    * - Active power at 10 MS/s
      - at most 2.8 mW
      - 1.41 mW
      - typical
-     - extracted core
+     - four blocks extracted
      - gensa sign-off
    * - Power-down current
      - at most 2 uA
      - 1.19 uA
      - fast_hot
-     - extracted core
+     - four blocks extracted
      - gensa sign-off
    * - Output noise, estimate from .noise
      - at most 200 uV
-     - 173 uV
+     - 172 uV
      - typical, 85 C
-     - extracted core
+     - four blocks extracted
      - gensa sign-off
    * - Offset before trim, sigma of 20 samples
      - no limit
-     - 2.5 mV
+     - 3.8 mV
      - typical
-     - extracted core
+     - four blocks extracted
      - gensa sign-off
    * - Model against transistors, settling at 40 ns
      - at most 0.05 pp
-     - 0.034 pp
-     - slow_cold, 0.004 to 0.034 pp
-     - model and extracted core
+     - 0.013 pp
+     - slow_cold, 0.00021 to 0.013 pp
+     - model and four blocks extracted
      - gensa sign-off
    * - SFDR over 4096 samples on the model, stretch bar
      - at least 66 dB
-     - 85.2 dB
-     - slow_hot, 85.2 to 90.0 dB
+     - 87.6 dB
+     - slow_hot, 87.6 to 90.6 dB
      - model
      - gensa sign-off
    * - Sequencer bench failures
@@ -234,43 +234,55 @@ Rows of our own configuration, which the reviews of the plan asked for:
      - Run
    * - Hold-loop gain at 10 kHz
      - at least 50 dB
-     - 51.3 dB
-     - slow_hot, 51.3 to 57.5 dB
-     - extracted core
+     - 51.1 dB
+     - slow_hot, 51.1 to 57.4 dB
+     - four blocks extracted
      - gensa sign-off
    * - First stage's common-mode loop, phase margin
      - at least 45 deg
-     - 59.0 deg
-     - slow_cold, 59.0 to 67.9 deg
-     - extracted core
+     - 92.5 deg
+     - fast_hot, 92.5 to 102.3 deg
+     - four blocks extracted
      - gensa sign-off
    * - Output common mode 40 ns into hold
      - at most 30 mV
-     - 15.7 mV
+     - 19.3 mV
      - slow_hot
-     - extracted core
+     - four blocks extracted
      - gensa sign-off
    * - The same over 6 mismatch samples
      - at most 30 mV
-     - 16.2 mV
+     - 14.6 mV
      - slow_cold
-     - extracted core
+     - four blocks extracted
      - gensa sign-off
    * - Held sample at ff, 85 C, vdd 1.08 V
      - at most 0.5 %
      - 0.34 %
      - fast_hot at 1.08 V
-     - extracted core
+     - four blocks extracted
      - gensa sign-off
    * - Held sample, input common mode vcm ± 30 mV
      - at most 0.5 %
-     - 0.24 %
+     - 0.22 %
      - slow_cold, +30 mV
-     - extracted core
+     - four blocks extracted
+     - gensa sign-off
+   * - Settling at 40 ns, goal beyond the specification
+     - at most 0.01 %
+     - 0.013 %, missed
+     - slow_cold, 0.012 % at slow_hot
+     - four blocks extracted
+     - gensa sign-off
+   * - SFDR, goal beyond the specification
+     - at least 72 dB
+     - 78.0 dB
+     - fast_cold, 78.0 to 92.6 dB
+     - four blocks extracted
      - gensa sign-off
    * - First stage's net output conductance, 6 mismatch samples
      - at least 10 uS
-     - 22.1 uS
+     - 20.0 uS
      - fast_cold
      - extracted core alone
      - ota_core sign-off
@@ -280,9 +292,28 @@ Rows of our own configuration, which the reviews of the plan asked for:
      - fast_cold
      - extracted core alone
      - ota_core sign-off
+   * - Tracking SFDR of the switch from 50 Ohm into 3 pF
+     - at least 72 dB
+     - 79.7 dB
+     - slow_cold
+     - extracted bootswitch alone
+     - bootswitch sign-off
+   * - Flip-around gain error around an ideal amplifier of gain 1e4
+     - at most 0.011 %
+     - 0.0104 %
+     - fast_hot, 0.0100 % is the gain alone
+     - extracted sampler alone
+     - sampler sign-off
+   * - Sensed common-mode shift under a 0.5 V output difference
+     - at most 1.0 mV
+     - 0.128 mV
+     - slow_cold
+     - extracted cmfb alone
+     - cmfb sign-off
 
-The last two rows come from ``signoff/ota_core.toml``, which also holds the drawn core clean in DRC and
-matched in LVS. The open items are in ``signoff/pending``.
+The settling goal is missed at the slow corners and stands in ``signoff/pending``. The first-stage and
+core-alone rows come from ``signoff/ota_core.toml``, and the last three from each block's own
+configuration, which also holds the block clean in DRC and matched in LVS.
 
 Main curves
 -----------
@@ -308,7 +339,13 @@ the bias starts, and by under 63 mV from 20 ns later at every corner (wake print
 
 .. image:: wake_ramp.png
 
-The drawn OTA core, 146.0 by 111.8 um, from ``make layout`` and ``make layout-plot`` on this landing.
+The four drawn blocks at one scale, from ``make layout`` and ``make layout-plot`` on this landing:
+ota_core 146.0 by 111.8 um, sampler 125.1 by 88.1 um, cmfb 57.3 by 42.3 um and bootswitch 39.0 by
+50.1 um, each clean in the kit's DRC deck and matched by netgen.
+
+.. image:: drawn_blocks.png
+
+The drawn OTA core alone:
 
 .. image:: ota_core_layout.png
 
@@ -400,82 +437,81 @@ Parameters at each corner, from the run above:
      - fast_cold
      - fast_hot
    * - delay_ns, clk pin to ph2
-     - 1.04
-     - 1.61
-     - 1.60
-     - 0.70
-     - 0.76
+     - 1.08
+     - 1.68
+     - 1.68
+     - 0.73
+     - 0.79
    * - slew_v_per_ns, differential
-     - 0.089
-     - 0.090
-     - 0.069
-     - 0.116
-     - 0.097
+     - 0.081
+     - 0.080
+     - 0.064
+     - 0.104
+     - 0.092
    * - loop_gain_db
-     - 54.2
-     - 55.1
-     - 51.3
-     - 57.5
-     - 52.6
+     - 54.1
+     - 55.0
+     - 51.2
+     - 57.4
+     - 52.5
    * - crossover_mhz
-     - 71.6
-     - 77.2
-     - 52.7
-     - 101.0
-     - 72.4
+     - 68.8
+     - 73.8
+     - 50.8
+     - 96.6
+     - 69.6
    * - phase_margin_deg
-     - 87.4
-     - 95.2
-     - 85.2
-     - 88.6
-     - 80.7
+     - 83.5
+     - 90.3
+     - 81.5
+     - 84.4
+     - 77.3
    * - cubic, c in 1/V²
-     - -0.00086
-     - -0.00125
-     - -0.00176
-     - -0.00027
-     - -0.00051
+     - -0.00046
+     - -0.00094
+     - -0.00141
+     - -0.00017
+     - -0.00044
    * - noise_uvrms, at the corner's temperature
-     - 162
-     - 143
-     - 167
-     - 152
-     - 181
+     - 160
+     - 141
+     - 166
+     - 150
+     - 179
    * - wake_ns, bias_en to the bias within 1 %
-     - 126
-     - 163
-     - 168
-     - 94
-     - 102
-   * - model settling error at 40 ns, %
-     - 0.0000019
-     - 0.0000015
-     - 0.00015
-     - 0.000000004
-     - 0.00000003
-   * - transistor settling error at 40 ns, %
-     - 0.0187
-     - 0.0338
-     - 0.0308
-     - 0.0052
-     - 0.0040
+     - 121
+     - 166
+     - 165
+     - 89
+     - 100
+   * - model settling error at 20, 30 and 40 ns, %
+     - 0.022, 0.00014, 0.0000009
+     - 0.046, 0.00044, 0.0000042
+     - 0.217, 0.0040, 0.000073
+     - 0.0006, 0.0000006, 0
+     - 0.0009, 0.0000007, 0
+   * - transistor settling error at 20, 30 and 40 ns, %
+     - 0.105, 0.0137, 0.0033
+     - 0.528, 0.0499, 0.0131
+     - 0.495, 0.0395, 0.0116
+     - 0.024, 0.0032, 0.00034
+     - 0.020, 0.0040, 0.00021
    * - sfdr_4096_db, noise on
-     - 89.4
-     - 88.6
-     - 85.2
-     - 90.0
-     - 88.4
+     - 89.5
+     - 90.6
+     - 87.6
+     - 90.1
+     - 88.5
 
 What the model leaves out, which an integrator should know:
 
-- From about 25 ns after the hold edge the transistor output carries a damped ringing of 0.02 to 0.04 %
-  with a period near 65 ns, which a two-pole loop does not have. The model's settling error at 40 ns is
-  therefore far smaller than the circuit's, and model_agreement holds because the circuit's own error
-  is under 0.05 %. Slowing the first stage's own common-mode loop changes the ringing. Its mechanism is
-  an open item.
-- The odd-order term is static. It leaves out the input switches' distortion at 4.84 MHz, so the
-  model's SFDR of 85 to 90 dB is well above the circuit's 65.7 to 73.8 dB on the sfdr bench. Use the
-  sfdr bench's figures for the ADC's distortion budget.
+- The model settles as a two-pole loop. The transistor output keeps a slow tail, 0.03 to 0.05 % at
+  30 ns at the slow corners, from the first stage's common-mode drift that the unequal halves turn into
+  a difference (design notes, Settling dip). The model's error at 20 and 30 ns is therefore well below
+  the circuit's, and model_agreement holds because the circuit's own error at 40 ns is under 0.05 %.
+- The odd-order term is static. It leaves out the track-phase distortion at 4.84 MHz, so the model's
+  SFDR of 87.6 to 90.6 dB is above the circuit's 78.0 to 92.6 dB on the sfdr bench. Use the sfdr
+  bench's figures for the ADC's distortion budget.
 - The model has no kick from the flip-around switches at ph2, and runs 1 to 2 ns ahead of the circuit
   during the first 20 ns of the hold.
 

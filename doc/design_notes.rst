@@ -159,13 +159,34 @@ CMFB capacitors recharged at every wake-up
 Third harmonic at slow_cold
 ---------------------------
 
-- Seen: the sfdr row at slow_cold fell to 65.6 dB with the extracted core, against 75.7 dB at the worst
-  corner before the retuning. The spur is the third harmonic (bin 29 of the 64-sample record). Every
-  other corner gives 71 dB or more.
-- Cause, as far as it was run: the held sample at 40 ns still carries its settling error, which depends
-  on the size of the step through the slewing, so it is odd in the input. The step bench's settling
-  error is highest at slow_cold too (0.034 %).
-- Not mended: the row is met with 5.6 dB to spare, and the limit is 60 dB.
+- Seen: the sfdr row at slow_cold was 65.7 dB with the extracted core (clean-clone run of 2026-12-25),
+  against 71.6 to 73.8 dB at the other corners. The spur is the third harmonic (bin 29 of the
+  64-sample record) and reads the same 30 to 49 ns after the hold edge.
+- The earlier note blamed the settling error. That was wrong: the spur is fixed before the hold
+  settles. Scratch copies of the slow_cold sfdr run (2026-12-26, ota_core extracted, other cells
+  schematic) showed where it comes from.
+
+  - The same bench with a tone at 0.47 MHz (bin 3) gives HD3 at -84.7 dB, so the spur grows with
+    the input frequency and belongs to the track phase, not to the hold loop's gain at the output
+    extremes.
+  - The bottom plate read at each hold edge carries HD3 at -101 dB, and ideal 70 Ohm input switches
+    leave the spur at -65.6 dB. So the tracking through 50 Ohm and the bootstrapped switch is clean.
+  - Ideal top-plate switches give HD3 at -79.5 dB.
+
+- Cause: the track current Cs dVin/dt, about 18 uA at the peak of the tone, flows through the top-plate
+  switch M1 (M2 on the n side) into vcm_in. At slow_cold a 4 um switch has the least overdrive, and by
+  our estimate its drop is a good fraction of it, so the drop moves its own on-resistance and carries a
+  cubic term of the current. Bottom-plate sampling freezes the top plate's charge with that drop in it.
+- Fix: M1 and M2 at 12 um. HD3 in the same scratch run: 65.2 dB at 4 um, 72.8 dB at 8 um, 74.0 dB at
+  12 um, 74.8 dB at 16 um. We took 12 um, which keeps the extra junction on the summing nodes small.
+- Those scratch runs used the bench's old 0.5 ns step, whose own spurs lay near -78 dBc there (the
+  run with ideal top-plate switches), so they stop improving near that level. With the 1 ns step the
+  sign-off run of 2026-12-26 on commit 4ca2e37, with the four blocks extracted, gives 86.6 dB at
+  slow_cold and 78.0 to 92.6 dB over the corners. The same slow_cold deck at reltol 1e-4 gives 82.1 dB,
+  with HD3 the only spur above -98 dBc.
+- The offset's sigma over 20 samples is 3.8 mV in that sign-off run, against 2.5 mV before the blocks
+  were drawn. The wider switches, the lead capacitors and the extracted blocks all changed in between,
+  and no run tells their shares apart.
 
 Bootstrapped switch
 -------------------
@@ -177,31 +198,101 @@ Bootstrapped switch
 - The cascode saw 1.56 V drain to source at turn-off while it dragged Cb down. M9 is three times M10,
   and M4 turns off first.
 - Power-down leakage was 43 nA a switch, from a delay cell and a long-channel NMOS. Now 24 nA.
-- Open: four devices (M1, M2, M7, M9) have their bulk off vss, so the layout needs an isolated p-well.
+- The first drawing gave 69.5 dB of tracking SFDR at slow_cold (bootswitch_alone). At turn-on M6 must
+  pull link down against M5, and with about 23 fF on link and 24 fF on gate link fell late. While
+  gate was still low, M5 and M6 charged bottom from top, M3 held top at vdd, and the boost capacitor
+  lost charge: the gate-to-source voltage while on fell from 0.93 to 0.75 V. In the schematic, 23 fF
+  on link alone gives 79.7 dB and on gate alone 77.2 dB. The link and gate trunks now sit next to their
+  devices and away from each other, and the cascode well moved below the well of bottom, out of
+  link's span. Link went from 13.6 to 8.2 fF and gate from 26.2 to 17.1 fF, and the figure to 79.7 dB.
+
+Settling dip
+------------
+
+- Seen: at every corner the settling error fell quickly to a small value near 20 to 25 ns after the
+  hold edge, then swung back to 0.02 to 0.035 % between 35 and 50 ns, with a period near 65 ns. At
+  typical (step, ota_core extracted, 2026-12-26) it read -0.017, -0.023, -0.024, -0.019, -0.003 and
+  +0.003 % at 25, 30, 35, 40, 50 and 60 ns, and 0.0329 % at 40 ns at slow_cold.
+- Cause, from scratch copies of the step run at typical: the held difference carries the common-mode
+  transient of the hold edge. The slewing pair drags the tail about 120 mV down, which kicks the first
+  stage's common mode and through M6 and M8 the output common mode (-25 mV at 2 ns). The first stage's
+  own common-mode loop (R1 and R2 onto cm1, the gates of M3 and M4) then rings back at its 14 to 16 MHz
+  crossover, with the output common mode following it through the CMFB. The two outputs sit 0.5 V
+  apart, so their halves respond unequally to a common-mode move and part of it becomes a difference.
+
+  - An ideal 10 mS clamp on the output common mode removes the dip: 0.0013 % at 40 ns, settling
+    without a swing back.
+  - So does an ideal clamp on the first stage's common mode: 0.0014 %.
+  - 1 pF from cm1 to vss slows that loop: 0.0042 % at 40 ns, but the output common mode sits 33 mV from
+    vcm 40 ns into hold. 0.3 pF makes it worse (0.024 %).
+
+- Fix: a 0.2 pF lead capacitor across each sense resistor (C11, C12 in ota_core). Above the pole that
+  R1, R2 and the gates of M3 and M4 make at cm1, cm1 follows n1 through the capacitors, so the loop
+  loses that pole and stops ringing, while its DC behaviour and the difference stage are unchanged.
+  In the same scratch copy the error at 40 ns fell to 0.0029 %, with no swing back, and the output
+  common mode stayed at -9.2 mV.
+- Tried and dropped, each in a scratch copy at typical and slow_cold:
+
+  - 20 kOhm and 1 pF in series from cm1 to vss, a lag network: 0.0032 % at typical, but the output
+    common mode 40 ns into hold moves to -26.6 mV at slow_cold (40 kOhm: 0.0007 % at typical and
+    -73 mV at slow_cold).
+  - CMFB sense capacitors 0.6 pF instead of 0.4 pF: 0.0201 %, the dip unchanged.
+  - 0.5 pF lead capacitors instead of 0.2 pF: 0.0024 % at typical and 0.0105 % at slow_cold against
+    0.0029 % and 0.0113 %, not worth the area.
+
+- What is left: the slow corners settle to 0.011 to 0.013 %, above the goal of 0.01 %, smoothly and
+  without a swing back. At slow_cold an ideal output common-mode clamp on top of the lead capacitors
+  brings 0.0113 % down to 0.0047 %, so about half of what is left is still the common-mode transient,
+  now a slow drift of the first stage's common mode that the CMFB's 13 to 16 dB of loop gain
+  follows. The row settle_goal holds the goal and stands in the pending list.
 
 Model against transistors
 -------------------------
 
-- The model's settling error at 40 ns is under 0.001 % at every corner, while the transistor step keeps
-  0.004 to 0.034 %. From about 25 ns after the hold edge the transistor output carries a slow damped
-  ringing of 0.02 to 0.04 % with a period near 65 ns, gone by about 90 ns (model bench at typical,
-  slow_hot and slow_cold, runs of 2026-12-25). It moves together with the common mode of the output
-  and of the first stage, and its period is close to the 14 to 16 MHz crossover of the first stage's
-  own common-mode loop. In a scratch copy we slowed that loop with 1 pF from cm1 to vss, outside
-  ota_core, and ran step at typical: the error at 40 ns fell from 0.0187 to 0.0042 %, while the output
-  common mode 40 ns into hold moved to 33 mV from vcm. So the loop takes part in the tail, but the
-  tail does not follow the output common mode in proportion, and the mechanism is not shown yet. The
-  two-pole loop of the model has no such part, so ``settle_delta_pp`` is close to the transistor
-  error itself. It stays within 0.05 pp because the transistor error does. The item stands in the
-  pending list (settling-tail).
-- About half of the fitted odd-order term at typical comes from that ringing, since the staircase is
-  read 40 ns into each hold, where the ADC reads it.
-- The static odd-order term misses the input switches' distortion at 4.84 MHz. ``sfdr_4096_db`` on the
-  model is 85 to 89 dB against 65.7 to 73.8 dB from the transistor sfdr bench, so the stretch row
-  sfdr_model says little about the circuit.
+- The model's settling error at 40 ns is under 0.001 % at every corner. Before the lead capacitors the
+  transistor step kept the swing back described above, which a two-pole loop has no part for, so
+  ``settle_delta_pp`` was close to the transistor error itself. The model bench now also prints the
+  difference at 20 and 30 ns (``settle_20ns_delta_pp``, ``settle_30ns_delta_pp``), where the model's
+  own trajectory shows.
+- The static odd-order term is fitted to a five-level staircase read 40 ns into each hold, where the
+  ADC reads it.
+- The static odd-order term misses the track-phase distortion at 4.84 MHz, so ``sfdr_4096_db`` on the
+  model overstates the transistor sfdr bench, and the stretch row sfdr_model says little about the
+  circuit.
 - The steepest part of the transistor output in hold is a 0.2 ns kick of 42 mV from the flip-around
   switches at ph2, at 0.12 V/ns. The bench takes the slew rate as the steepest rate held for 1 ns,
   0.089 V/ns at typical.
+
+Drawn blocks
+------------
+
+- The drawing helpers left the ota_core script for ``layout/draw.tcl``. ``fet`` took half a finger
+  width in Tcl's integer arithmetic, so a width written as ``1`` put the gate stubs 0.5 um off the gate
+  pads while Magic's own check still read 0. It divides in real arithmetic now, and ota_core's GDS is
+  the same shape for shape.
+- sampler: the first cut ran outn beside ph1_b across the whole cell, 11.4 fF of ph1_b on outn
+  against 1.8 fF on outp. outp and outn now share one trimmed track between vcmin and vcm, each on
+  its own side.
+- sampler_alone first drove the outputs from an instantaneous VCVS, which stopped with "timestep too
+  small" at the ph2 edge at three of five corners. It now uses 1 mS into 1 pF with gain/gm to vcm, the
+  same DC gain with one pole.
+- cmfb: a TopMetal1 strip that overlapped a MIM top plate by 0.7 um failed TM1.a across the diagonal
+  between two concave corners. An overlap of 3 um passes.
+- cmfb: extraction lowers the sensing gain from 0.933 to 0.865 at typical (cmfb_alone), mostly from
+  about 10 fF on bp and bn, which divides the refresh charge. bp and bn take the top plates of C4 and
+  C5 for that reason.
+- bootswitch: on a 1 um finger the generator's Metal2 column reaches only 0.365 um from the centre, so
+  a Via2 at 0.3 um stuck out and the Metal2 grown round it broke M2.b and V2.c1. The source and drain
+  tracks of M5 and M8 are 0.2 um Metal3 with their Via2 at 0.21 um.
+- bootswitch: the Metal1 exits of the 0.15 um M7 sat 0.065 um from its gate pads (M1.b). They are now
+  only as tall as the contacts.
+- bootswitch: Magic extracts no diode for the isolated p-wells' junctions to nBuLay, and the kit's deck
+  makes its isolbox device only under a marker that signoff's own extraction then refuses. So the
+  wells' junction capacitance is simulated nowhere. Their bias is measured from the node voltages
+  instead (``junction_forward_mv``).
+- step integrated PSP's junction currents of M3 to give the charge per clock edge. The extracted
+  bootswitch splits M3 into fingers with no stable names, so the charge is no longer measured; step
+  prints ``m3_forward_mv`` from the node voltages.
 
 Sequencer synthesis
 -------------------

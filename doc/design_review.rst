@@ -117,9 +117,12 @@ Second review
      - The loop and noise decks first run a lone bootswitch in transient, then impose its boost, the
        floating top plates and the CMFB sense node through noiseless 1 uS conductances behind DC-only
        filters. loop fails when the flip-around switch's resistance in the operating point and in the
-       transient differ by more than 25 %.
-     - loop prints ``ron_op_ohm`` and ``ron_tran_ohm`` (45 and 45 Ohm at typical). The OTA currents are
-       compared with a transient as well, see finding 26.
+       transient differ by more than 25 %. With bootswitch drawn, the operating point's figure comes from
+       a copy of the switch whose gate is held as the flip-around gates are, carrying 100 uA, since the
+       extracted devices carry no stable names.
+     - loop prints ``ron_op_ohm`` and ``ron_tran_ohm``: 49.1 and 49.0 Ohm at typical, at most 2.3 %
+       apart at fast_hot (sign-off run of 2026-12-26 on 4ca2e37). The OTA currents are compared with a
+       transient as well, see finding 26.
    * - 2
      - The wake bench never released pd just before a falling edge.
      - serious
@@ -286,11 +289,12 @@ that review, with the bench and figure that covers it.
      - The boosted switch's top plate dips below vdd at clock edges and forward-biases M3's
        junction by up to 0.34 V at fast_cold.
      - minor
-     - Measured and recorded, no change: step saves PSP's junction currents of M3 in the
-       input and flip-around switches and integrates the forward part between clock edges.
-     - step prints ``m3_forward_mv`` (345 mV at fast_cold) and
-       ``m3_junction_charge_fc``: 7.1e-11 fC per edge at fast_cold and at most 2.9e-05 fC at fast_hot,
-       against 1.5 fC that 0.1 % of a 0.5 V sample on 3 pF would be.
+     - Measured and recorded, no change. Until bootswitch was drawn, step integrated PSP's junction
+       currents of M3 between clock edges. The extracted cell splits M3 into fingers with no stable
+       names, so step now reads the bias from the node voltages only.
+     - On the schematic switch (run of 83d411c): 7.1e-11 fC per edge at fast_cold and at most 2.9e-05 fC
+       at fast_hot, against 1.5 fC that 0.1 % of a 0.5 V sample on 3 pF would be. With the drawn switch
+       step prints ``m3_forward_mv``: 368 mV at fast_cold (sign-off run of 2026-12-26 on 4ca2e37).
    * - 28
      - The leaf schematics are instance grids joined by labels and show no topology.
      - minor
@@ -306,6 +310,81 @@ that review, with the bench and figure that covers it.
        bench breaks it there.
      - loop prints ``cm1_pm_deg`` at every corner: 59.0 to 67.9 degrees (row
        ``first_stage_cm_phase_margin``).
+
+Third review
+------------
+
+The third review read the landed circuit's sign-off run, its waveforms and its held samples read again at
+other instants, and the plan's new parts (margins, the other blocks drawn, rate modes, CI time). Findings
+36 to 41 belong to the rate modes and are not built yet. Figures in this table come from the sign-off
+run of 2026-12-26 on commit 4ca2e37, with bootswitch, sampler, cmfb and ota_core extracted, unless the row names a scratch run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Bench and figure
+   * - 30
+     - The settling error fell near 20 ns after the hold edge, then swung back to 0.02 to 0.035 %
+       between 35 and 50 ns, and set the settle figure at every corner.
+     - serious
+     - Found by runs: the common-mode transient of the hold edge, ringing in the first stage's own
+       common-mode loop and turned into a difference by the unequal halves (ideal clamps on the output
+       or first-stage common mode remove it). A 0.2 pF lead capacitor across each sense resistor, C11
+       and C12 in ota_core, takes the pole at cm1 out of that loop (design notes, Settling dip).
+     - step prints ``settle_20ns_pct``, ``settle_30ns_pct`` and ``settle_pct``: 0.105, 0.0137 and 0.0033 % at typical, 0.53, 0.050 and 0.0131 % at slow_cold (0.0187 % at 40 ns at typical before). The swing back is
+       gone. loop prints ``cm1_pm_deg``: 92.5 to 102.3 degrees (59.0 to 67.9 degrees before). The row
+       ``settle_goal`` (0.01 %) is missed at the slow corners and stands in the pending list with its
+       figures.
+   * - 31
+     - HD3 at slow_cold set the SFDR at 65.7 dB, fixed before the hold settles, and the design notes
+       named the wrong cause.
+     - serious
+     - Found by runs: the track current through the top-plate switches M1 and M2 of sampler, whose drop
+       modulates their own overdrive (a 0.47 MHz tone gives HD3 at -84.7 dB, ideal input switches leave
+       it, ideal top-plate switches remove it). M1 and M2 went from 4 to 12 um. The design note is
+       corrected.
+     - sfdr at every corner: 86.6 dB at slow_cold (65.7 dB before), 78.0 to 92.6 dB over the corners, 78.4 to 93.3 dB over six mismatch samples at typical (row ``sfdr_goal``, at least 72 dB).
+   * - 32
+     - The sfdr bench ran at reltol 1e-3 with numerical spurs near -78 dBc, close to a 72 dB goal.
+     - minor
+     - A 1 ns step in place of 0.5 ns, which had left spurs near -75 dBc once the blocks were extracted,
+       and one run of the same deck at reltol 1e-4 for its floor.
+     - Scratch runs of 2026-12-26, the sign-off deck at reltol 1e-3 against the same deck at 1e-4:
+       86.6 and 82.1 dB at slow_cold, 92.6 and 94.7 dB at typical, 78.0 and 100.5 dB at fast_cold.
+       At reltol 1e-4 every spur but HD3 lies below -98 dBc. The bench's floor is near -78 dBc at
+       fast_cold, which sets its 78.0 dB there, 6 dB under the goal.
+   * - 33
+     - The model's own settling error at 40 ns was under 0.0002 %, so model_agreement read the circuit's
+       error alone.
+     - minor
+     - The model bench also prints its difference at 20 and 30 ns.
+     - model prints ``settle_20ns_delta_pp`` and ``settle_30ns_delta_pp``: 0.083 and 0.014 pp at typical, 0.48 and 0.049 pp at slow_cold, against 0.0033 and 0.013 pp at 40 ns. The two-pole model
+       settles faster than the transistors there.
+   * - 34
+     - CI can run on 2 cores, and the sign-off took about 150 CPU minutes before three more blocks were
+       extracted.
+     - serious
+     - ``.ci/run`` prints the sign-off's wall time and CPU minutes. KLU in the transients where a run
+       at typical gave the same figures faster (never in .noise), and time steps that follow what the
+       bench reads.
+     - CPU per run at typical, before and after, scratch runs of 2026-12-26: step 119 and 86 s (KLU),
+       sample 172 and 83 s (KLU, 0.2 ns step), power 264 and 113 s (KLU, 0.5 ns step), wake 208 and
+       182 s, pd 150 and 142 s, offset 53 and 42 s a sample (KLU), sfdr 389 and 314 s (KLU, 1 ns step).
+       Sign-off CPUSIGNOFF.
+   * - 35
+     - M9 of bootswitch has its bulk on cascode, and moving it into bottom's well forward-biases its
+       junction at turn-off.
+     - minor
+     - M9 in an isolated p-well of its own on cascode, M1, M2 and M7 in one on bottom, both inside an
+       n-well ring on vdd with nBuLay.
+     - lvs of signoff/bootswitch.toml: match. step and sfdr print ``junction_forward_mv``, the largest
+       forward bias of any isolated-well junction of the input and flip-around switches: at most 158.7 mV (slow_cold), at M7's
+       drain on link, below conduction.
 
 Headroom against the device table
 ---------------------------------
