@@ -153,9 +153,6 @@ cgateprobefilter gateprobedc 0 1e9
 
 .endif
 
-* KLU: the same figures in less CPU, from a run with and without it at typical
-.option klu
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -267,7 +264,8 @@ echo "pair_vds_v = $&pair_vds_v"
 alterparam part=3
 reset
 save i(vdd) i(vota) v(ctrl) v(ph2)
-tran 0.2n 600n
+* a 0.5 ns step gave the same currents as 0.2 ns at typical and fast_cold in less CPU
+tran 0.5n 600n
 meas tran supply_tran_a avg i(vdd) from=550n to=600n
 meas tran ota_tran_a avg i(vota) from=550n to=600n
 meas tran ctrl_tran_v avg v(ctrl) from=550n to=600n

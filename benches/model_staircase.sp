@@ -28,9 +28,6 @@ xdut vdd 0 inp inn outp outn vcm iref clk pd ready gensa
 xloadp outp 0 load
 xloadn outn 0 load
 
-* KLU: the same figures in less CPU, from a run with and without it at typical
-.option klu
-
 .control
 save v(outp) v(outn) v(clk) v(pd) v(ready) v(inputp) v(inputn) v(xdut.bias_en) v(xdut.run) v(xdut.xcore.xota.s) v(xdut.xcore.bp) v(xdut.xcore.vcmin) v(xdut.xcore.vctrl)
 tran 0.2n 800n

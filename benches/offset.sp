@@ -26,12 +26,12 @@ xdut vdd 0 inp inn outp outn vcm iref clk pd ready gensa
 xloadp outp 0 load
 xloadn outn 0 load
 
-* KLU: the same figures in less CPU, from a run with and without it at typical
+* KLU and a 0.5 ns step: the same figure in less CPU, from runs at typical
 .option klu
 
 .control
 save v(outp) v(outn) v(clk) v(ready) v(vdd)
-tran 0.2n 440n
+tran 0.5n 440n
 let half = v(vdd)[0] / 2
 let held = v(outp) - v(outn)
 meas tran hold_edge when v(clk)=$&half fall=4

@@ -26,13 +26,14 @@ xdut vdd 0 inp inn outp outn vcm iref clk pd ready gensa
 xloadp outp 0 load
 xloadn outn 0 load
 
-* KLU: the same figures in less CPU, from a run with and without it at typical
+* KLU and a 0.5 ns step: the same settling and common-mode figures at 40 ns in less CPU, from runs at
+* four corners. The 20 ns figure, still in the steep part, moves by up to 5 %.
 .option klu
 
 .control
 save v(outp) v(outn) v(vcm) v(clk) v(ready) v(xdut.xcore.xota.n1p) v(xdut.xcore.xota.zp) v(xdut.xcore.xota.n1n) v(xdut.xcore.xota.zn)
 save v(xdut.xcore.xflipp.gate) v(xdut.xcore.xflipp.top) v(xdut.xcore.xflipp.bottom) v(xdut.xcore.xflipp.link) v(xdut.xcore.xflipp.cascode) v(xdut.xcore.xflipp.close) v(xdut.xcore.xflipp.release) v(xdut.xcore.xflipp.open) v(xdut.xcore.xinputp.gate) v(xdut.xcore.xinputp.top) v(xdut.xcore.xinputp.bottom) v(xdut.xcore.xinputp.link) v(xdut.xcore.xinputp.cascode) v(xdut.xcore.xinputp.close) v(xdut.xcore.xinputp.release) v(xdut.xcore.xinputp.open) v(xdut.xcore.botp) v(inp) v(vdd)
-tran 0.2n 950n
+tran 0.5n 950n
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(outp) v(outn) v(vcm) v(clk) v(ready) v(xdut.xcore.xota.n1p) v(xdut.xcore.xota.zp) v(xdut.xcore.xota.n1n) v(xdut.xcore.xota.zn)

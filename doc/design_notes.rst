@@ -362,3 +362,13 @@ Benches
   time limit (sign-off run of 2026-12-25). Moving the whole-circuit transient after the ac runs did
   not help, and removing the source did. The operating point now has no such source, and the check
   compares the whole circuit's supply current, of which the core draws 1.01 of 1.16 mA at typical.
+- KLU gave the loop bench the same figures at typical in half the CPU, but in the clean-clone CI run of
+  2026-12-26 on commit 2525add its operating point for the settled-hold transient failed at fast_cold
+  ("timestep too small"), which left four rows without a figure there. The loop bench and the model's
+  staircase, which had it for the same reason, run without KLU again. Every other deck with KLU
+  finished at every corner in that run.
+- That run's sign-off took 180.6 CPU minutes on 8 cores, at the budget. The step, wake and offset
+  transients and the loop bench's settled hold now step at 0.5 ns, each checked against the finer step
+  (design review, finding 34). A 2 ns step in sfdr saved only 10 % and moved its own spurs, to -78 dBc
+  at typical from below -92 dBc, so sfdr keeps 1 ns.
+
