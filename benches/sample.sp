@@ -28,12 +28,12 @@ xdut vdd 0 inp inn outp outn vcm iref clk pd ready gensa
 xloadp outp 0 load
 xloadn outn 0 load
 
-* KLU: the same figures in less CPU, from a run with and without it at typical
+* KLU and a 0.5 ns step: the same figures in less CPU, from runs at typical, slow_hot and fast_cold
 .option klu
 
 .control
 save v(outp) v(outn) v(clk) v(ready) v(inputp) v(inputn) v(xdut.xcore.xota.tail) v(xdut.xcore.xota.n1p) v(xdut.xcore.xota.n1n)
-tran 0.2n 800n
+tran 0.5n 800n
 set wr_singlescale
 set wr_vecnames
 wrdata sample.txt v(outp) v(outn) v(clk) v(ready) v(inputp) v(inputn)

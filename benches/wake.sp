@@ -30,8 +30,8 @@ xloadn outn 0 load
 * A looser tolerance keeps the three releases within the CPU budget.
 .option reltol=3e-4
 
-* KLU and a 0.5 ns step: the same ready time and error, within 1 %, in less CPU, from runs at typical.
-* The fast ramp-tracking figure moves by 3 %.
+* KLU: the same figures in less CPU, from a run with and without it at typical. A 0.5 ns step stopped
+* at fast_cold with "timestep too small" on the bench reference mirror.
 .option klu
 
 .control
@@ -42,9 +42,9 @@ foreach moment 1n 51n 49n
   alterparam release = $moment
   reset
   if $moment = 51n
-    tran 0.5n 600n
+    tran 0.2n 600n
   else
-    tran 0.5n 540n
+    tran 0.2n 540n
   end
   wrdata wake_$moment v(outp) v(outn) v(vcm) v(clk) v(pd) v(ready) v(xdut.xcore.xota.n1p) v(xdut.xcore.xota.n1n) v(xdut.xcore.xota.s) v(xdut.xcore.xota.g) v(xdut.run)
   wrdata stress_$moment v(outp) v(xdut.xcore.xflipp.gate) v(xdut.xcore.xflipp.top) v(xdut.xcore.xflipp.bottom) v(xdut.xcore.xflipp.link) v(xdut.xcore.xflipp.cascode) v(xdut.xcore.xflipp.close) v(xdut.xcore.xflipp.release) v(xdut.xcore.xflipp.open) v(xdut.xcore.xinputp.gate) v(xdut.xcore.xinputp.top) v(xdut.xcore.xinputp.bottom) v(xdut.xcore.xinputp.link) v(xdut.xcore.xinputp.cascode) v(xdut.xcore.xinputp.close) v(xdut.xcore.xinputp.release) v(xdut.xcore.xinputp.open) v(xdut.xcore.botp) v(inp) v(vdd)

@@ -81,7 +81,8 @@ landing: the gensa sign-off of the whole circuit (its table is ``build/signoff/g
 the ota_core sign-off of the drawn core alone, and one sign-off for each other drawn block. In every
 transistor bench of the whole circuit bootswitch, sampler, cmfb and ota_core are their extracted
 layouts (Magic, capacitance only), and bias and clkgen are schematics with junction areas and estimated
-wire loads. The model's parameters below come from the same run.
+wire loads. The model's parameters below come from the same run. Later commits change only the benches'
+solver and time steps, each checked to keep the row figures.
 
 .. list-table::
    :header-rows: 1

@@ -367,8 +367,14 @@ Benches
   ("timestep too small"), which left four rows without a figure there. The loop bench and the model's
   staircase, which had it for the same reason, run without KLU again. Every other deck with KLU
   finished at every corner in that run.
-- That run's sign-off took 180.6 CPU minutes on 8 cores, at the budget. The step, wake and offset
+- That run's sign-off took 180.6 CPU minutes on 8 cores, at the budget. The step, sample and offset
   transients and the loop bench's settled hold now step at 0.5 ns, each checked against the finer step
-  (design review, finding 34). A 2 ns step in sfdr saved only 10 % and moved its own spurs, to -78 dBc
-  at typical from below -92 dBc, so sfdr keeps 1 ns.
+  (design review, finding 34). A 0.5 ns step in wake kept its figures at typical, but the next
+  clean-clone run (commit af5dc2c, 167 CPU minutes) stopped it at fast_cold with "timestep too small"
+  on the gate of the bench reference mirror, so wake keeps 0.2 ns.
+- The planted fault cc_unit_side reran the loop bench at five corners in the whole circuit's
+  sign-off. It now runs in ota_core's, where the same phase-margin row on ota_loop catches it in
+  seconds a corner.
+- A 2 ns step in sfdr saved only 10 % and moved its own spurs, to -78 dBc at typical from below
+  -92 dBc, so sfdr keeps 1 ns.
 

@@ -372,10 +372,11 @@ run of 2026-12-26 on commit 4ca2e37, with bootswitch, sampler, cmfb and ota_core
      - ``.ci/run`` prints the sign-off's wall time and CPU minutes. KLU in the transients where a run
        at typical gave the same figures faster (never in .noise), and time steps that follow what the
        bench reads.
-     - CPU per run at typical, before and after, scratch runs of 2026-12-26: step 119 and 86 s (KLU),
-       sample 172 and 83 s (KLU, 0.2 ns step), power 264 and 113 s (KLU, 0.5 ns step), wake 208 and
-       182 s, pd 150 and 142 s, offset 53 and 42 s a sample (KLU), sfdr 389 and 314 s (KLU, 1 ns step).
-       Sign-off CPUSIGNOFF.
+     - CPU of one run at typical, before and after, scratch runs of 2026-12-26 with the four blocks
+       extracted: step 119 and 50 s (KLU, 0.5 ns step), sample 172 and 77 s (KLU, 0.5 ns), power 264
+       and 113 s (KLU, 0.5 ns), wake 208 and 182 s (KLU), pd 150 and 142 s (KLU), offset 53
+       and 38 s a sample (KLU, 0.5 ns), sfdr 389 and 314 s (KLU, 1 ns), loop 161 and 127 s (0.5 ns in
+       its settled hold). Each kept its row figures. step's 20 ns reading moves by up to 5 %. Sign-off CPUSIGNOFF.
    * - 35
      - M9 of bootswitch has its bulk on cascode, and moving it into bottom's well forward-biases its
        junction at turn-off.

@@ -26,8 +26,9 @@ compensation zero follows gm6 across corners and while the bias ramps up out of 
 
 The figures below come from the sign-off runs of 2026-12-26 on commit 4ca2e37 (`signoff run
 signoff/gensa.toml`, table in `build/signoff/gensa/spec/table.md`, and `signoff run` on each block's
-configuration), whose circuit is that of this landing. The later commits add KLU to the loop bench and the
-model's staircase, which gave the same figures at typical. In every bench of the whole circuit
+configuration), whose circuit is that of this landing. Later commits change only the benches' solver and
+time steps, each checked to keep the row figures, so the clean-clone CI run below may differ in the last
+digit (step's 20 ns reading by up to 5 %). In every bench of the whole circuit
 bootswitch, sampler, cmfb and ota_core are their extracted layouts (Magic, capacitance only), and bias
 and clkgen are schematics with junction areas and estimated wire loads. signoff labels such mixed runs
 "schematic". The datasheet, `doc/datasheet.rst`, holds the same table with the model's parameters and
