@@ -372,6 +372,9 @@ Benches
   (design review, finding 34). A 0.5 ns step in wake kept its figures at typical, but the next
   clean-clone run (commit af5dc2c, 167 CPU minutes) stopped it at fast_cold with "timestep too small"
   on the gate of the bench reference mirror, so wake keeps 0.2 ns.
+- The clean-clone run on a92c8a4 then took 189.4 CPU minutes, though its benches did about the same
+  work as those of af5dc2c. The CPU time of the same runs moves by about 15 % from one run to the next on this
+  machine, so the budget is not met with margin yet (pending list, ci-cpu-budget).
 - The planted fault cc_unit_side reran the loop bench at five corners in the whole circuit's
   sign-off. It now runs in ota_core's, where the same phase-margin row on ota_loop catches it in
   seconds a corner.

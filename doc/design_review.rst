@@ -376,7 +376,9 @@ run of 2026-12-26 on commit 4ca2e37, with bootswitch, sampler, cmfb and ota_core
        extracted: step 119 and 50 s (KLU, 0.5 ns step), sample 172 and 77 s (KLU, 0.5 ns), power 264
        and 113 s (KLU, 0.5 ns), wake 208 and 182 s (KLU), pd 150 and 142 s (KLU), offset 53
        and 38 s a sample (KLU, 0.5 ns), sfdr 389 and 314 s (KLU, 1 ns), loop 161 and 127 s (0.5 ns in
-       its settled hold). Each kept its row figures. step's 20 ns reading moves by up to 5 %. Sign-off CPUSIGNOFF.
+       its settled hold). Each kept its row figures. step's 20 ns reading moves by up to 5 %. The clean-clone run of 2026-12-26 on a92c8a4 printed
+       189.4 CPU minutes for the sign-off, over the budget of 180, and the run before it 167.0. The item
+       stands in the pending list (ci-cpu-budget).
    * - 35
      - M9 of bootswitch has its bulk on cascode, and moving it into bottom's well forward-biases its
        junction at turn-off.

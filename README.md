@@ -162,7 +162,10 @@ make crossings
 runs the tests, then `signoff run` on each configuration in `signoff/`. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`.ci/run` prints the sign-off's wall time and CPU minutes at its end. CIRUN
+`.ci/run` prints the sign-off's wall time and CPU minutes at its end. The clean-clone run of 2026-12-26
+on commit a92c8a4, with an empty HOME on this project's 8 cores, took 1742 s, of which the sign-off took
+1662 s and 189.4 CPU minutes. That is over the budget of 180 CPU minutes, and it stands in the pending
+list. Its figures agree with the tables above to the digits printed.
 
 ## Layout of the repository
 
