@@ -91,7 +91,7 @@ The sfdr bench runs at reltol 1e-3 with a 1 ns step. Its own numerical spurs lie
 fast_cold and near -87 dBc at slow_cold, below the 72 dB goal. The same deck at reltol 1e-4 gave
 100.5 dB at fast_cold against the bench's 78.0 dB, and 82.1 dB at slow_cold against 86.6 dB, with
 every spur but HD3 below -98 dBc (scratch runs of 2026-12-26). So the 78.0 dB worst case is the bench's
-floor, and the circuit's worst is near 82 dB at slow_cold.
+floor. slow_hot and fast_hot were not run at the tighter tolerance.
 
 The drawn blocks, from `make layout` and `make layout-plot` on this commit, each clean in the kit's DRC
 deck and matched by netgen:
@@ -126,8 +126,9 @@ The OTA core's topology, drawn from its netlist by `scripts/plot_topology.py`:
 
 ![ota_core topology](doc/ota_core_topology.png)
 
-`signoff/pending` holds the open items with their reasons: the settling goal at the slow corners, and the
-junction capacitance of bootswitch's isolated wells, which Magic's extraction leaves out. Every row of the
+`signoff/pending` holds the open items with their reasons: the settling goal at the slow corners, the
+sign-off's CPU budget, and the junction capacitance of bootswitch's isolated wells, which Magic's
+extraction leaves out. Every row of the
 specification is built and met. The crossings of the corners are in `doc/crossings.rst`, made on
 commit 8da74a2 before the signal path was drawn and not run again since, design
 failures and their fixes in `doc/design_notes.rst`, the review of the plan in `doc/design_review.rst`,
