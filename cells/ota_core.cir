@@ -12,7 +12,7 @@ M19 n1p n1n vss vss sg13_lv_nmos w=0.56u l=0.3u ng=1 ; cross-coupled, about 71 %
 M20 n1n n1p vss vss sg13_lv_nmos w=0.56u l=0.3u ng=1 ; matched to M19
 R1 n1p cm1 rhigh w=0.5u l=60u ; common-mode sense, far above ro1
 R2 n1n cm1 rhigh w=0.5u l=60u ; matched to R1
-C11 cm1 n1p cap_cmim w=11.5u l=11.5u ; 0.2 pF lead across R1, so cm1 follows n1 above the pole at cm1 and the loop does not ring
+C11 cm1 n1p cap_cmim w=11.5u l=11.5u ; 0.2 pF feedforward across R1, so cm1 follows n1 above the pole at cm1 and the loop does not ring
 C12 cm1 n1n cap_cmim w=11.5u l=11.5u ; matched to C11
 M21 n1p ph1 n1n vss sg13_lv_nmos w=8u l=1u ng=4 ; clears the first-stage difference in track, long for a low threshold
 M22 n1p ph1_b n1n vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; parallel PMOS for mid-supply

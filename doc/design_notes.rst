@@ -185,7 +185,7 @@ Third harmonic at slow_cold
   slow_cold and 78.0 to 92.6 dB over the corners. The same slow_cold deck at reltol 1e-4 gives 82.1 dB,
   with HD3 the only spur above -98 dBc.
 - The offset's sigma over 20 samples is 3.8 mV in that sign-off run, against 2.5 mV before the blocks
-  were drawn. The wider switches, the lead capacitors and the extracted blocks all changed in between,
+  were drawn. The wider switches, the feedforward capacitors and the extracted blocks all changed in between,
   and no run tells their shares apart.
 
 Bootstrapped switch
@@ -226,7 +226,7 @@ Settling dip
   - 1 pF from cm1 to vss slows that loop: 0.0042 % at 40 ns, but the output common mode sits 33 mV from
     vcm 40 ns into hold. 0.3 pF makes it worse (0.024 %).
 
-- Fix: a 0.2 pF lead capacitor across each sense resistor (C11, C12 in ota_core). Above the pole that
+- Fix: a 0.2 pF feedforward capacitor across each sense resistor (C11, C12 in ota_core). Above the pole that
   R1, R2 and the gates of M3 and M4 make at cm1, cm1 follows n1 through the capacitors, so the loop
   loses that pole and stops ringing, while its DC behaviour and the difference stage are unchanged.
   In the same scratch copy the error at 40 ns fell to 0.0029 %, with no swing back, and the output
@@ -237,11 +237,11 @@ Settling dip
     common mode 40 ns into hold moves to -26.6 mV at slow_cold (40 kOhm: 0.0007 % at typical and
     -73 mV at slow_cold).
   - CMFB sense capacitors 0.6 pF instead of 0.4 pF: 0.0201 %, the dip unchanged.
-  - 0.5 pF lead capacitors instead of 0.2 pF: 0.0024 % at typical and 0.0105 % at slow_cold against
+  - 0.5 pF feedforward capacitors instead of 0.2 pF: 0.0024 % at typical and 0.0105 % at slow_cold against
     0.0029 % and 0.0113 %, not worth the area.
 
 - What is left: the slow corners settle to 0.011 to 0.013 %, above the goal of 0.01 %, smoothly and
-  without a swing back. At slow_cold an ideal output common-mode clamp on top of the lead capacitors
+  without a swing back. At slow_cold an ideal output common-mode clamp on top of the feedforward capacitors
   brings 0.0113 % down to 0.0047 %, so about half of what is left is still the common-mode transient,
   now a slow drift of the first stage's common mode that the CMFB's 13 to 16 dB of loop gain
   follows. The row settle_goal holds the goal and stands in the pending list.
@@ -249,7 +249,7 @@ Settling dip
 Model against transistors
 -------------------------
 
-- The model's settling error at 40 ns is under 0.001 % at every corner. Before the lead capacitors the
+- The model's settling error at 40 ns is under 0.001 % at every corner. Before the feedforward capacitors the
   transistor step kept the swing back described above, which a two-pole loop has no part for, so
   ``settle_delta_pp`` was close to the transistor error itself. The model bench now also prints the
   difference at 20 and 30 ns (``settle_20ns_delta_pp``, ``settle_30ns_delta_pp``), where the model's

@@ -334,7 +334,7 @@ run of 2026-12-26 on commit 4ca2e37, with bootswitch, sampler, cmfb and ota_core
      - serious
      - Found by runs: the common-mode transient of the hold edge, ringing in the first stage's own
        common-mode loop and turned into a difference by the unequal halves (ideal clamps on the output
-       or first-stage common mode remove it). A 0.2 pF lead capacitor across each sense resistor, C11
+       or first-stage common mode remove it). A 0.2 pF feedforward capacitor across each sense resistor, C11
        and C12 in ota_core, takes the pole at cm1 out of that loop (design notes, Settling dip).
      - step prints ``settle_20ns_pct``, ``settle_30ns_pct`` and ``settle_pct``: 0.105, 0.0137 and 0.0033 % at typical, 0.53, 0.050 and 0.0131 % at slow_cold (0.0187 % at 40 ns at typical before). The swing back is
        gone. loop prints ``cm1_pm_deg``: 92.5 to 102.3 degrees (59.0 to 67.9 degrees before). The row

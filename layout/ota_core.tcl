@@ -474,7 +474,7 @@ set ringB [expr {$pin + 0.25}]
 hw m3 $yB -$ringB [expr {[col M18 0] + 0.1}] 0.24
 tie -$ringB $yB
 
-# LEAD CAPACITORS: C11 over R1 and C12 over R2, n1 on the Metal5 plate, cm1 on the top plate
+# FEEDFORWARD CAPACITORS: C11 over R1 and C12 over R2, n1 on the Metal5 plate, cm1 on the top plate
 set side [dict get $cap C11]
 set lcell [gen cap_cmim w $side l $side doports 0]
 set plate [expr {$side / 2 + 0.6}]

@@ -165,13 +165,13 @@ def first_stage(sheet):
     sheet.wire((centre - 0.35, sense), (centre + 0.35, sense))
     sheet.dot((centre, sense), (n1n, sense), (n1p, sense))
     sheet.net(centre, sense - 0.2, "cm1", ha="center", va="top")
-    lead = sense + 0.8
+    across = sense + 0.8
     for name, outer, inner in (("C12", n1n, centre - 0.35), ("C11", n1p, centre + 0.35)):
         nets = ("cm1", "n1n" if outer == n1n else "n1p")
-        left, right = sheet.capacitor(name, nets, (outer + inner) / 2, lead, vertical=False)
+        left, right = sheet.capacitor(name, nets, (outer + inner) / 2, across, vertical=False)
         near, far = (left, right) if outer < inner else (right, left)
-        sheet.wire((outer, sense), (outer, lead), near)
-        sheet.wire(far, (inner, lead), (inner, sense))
+        sheet.wire((outer, sense), (outer, across), near)
+        sheet.wire(far, (inner, across), (inner, sense))
         sheet.dot((inner, sense))
 
     # LOADS AND THE CROSS-COUPLED PAIR

@@ -82,7 +82,7 @@ Rows of our own configuration, which the reviews of the plan asked for:
 | cmfb alone: sensed common-mode shift under a 0.5 V difference | at most 1.0 mV | 0.128 mV | slow_cold |
 
 The settling goal is missed at the slow corners and stands in `signoff/pending` with its figures. The
-settling dip that set the figure before is gone: a 0.2 pF lead capacitor across each of the first
+settling dip that set the figure before is gone: a 0.2 pF feedforward capacitor across each of the first
 stage's common-mode sense resistors stops that loop ringing into the held difference. The third
 harmonic that set the SFDR at slow_cold came from the track current through the sampler's top-plate
 switches, now three times wider. The design notes give both mechanisms with the runs that showed them.
