@@ -1,4 +1,5 @@
 * GENSA cmfb_alone: the CMFB alone, its outputs driven with known common modes and differences
+.include fixture.spice
 .param vdd=1.2
 
 * SUPPLY AND REFERENCES
@@ -25,10 +26,17 @@ vpd_b pd_b 0 {vdd}
 * Five settings, each held until the sensed level settles, changed in the gap after ph2:
 * common mode 0, difference 0 (to 6 us), difference +0.5 V (to 10 us), -0.5 V (to 14 us),
 * common mode +0.1 V (to 22 us) and -0.1 V (to 30 us), both with no difference
-voutp outp vcm pwl(0 0 5.9997u 0 6.0004u 0.25 9.9997u 0.25 10.0004u -0.25 13.9997u -0.25 14.0004u 0.1
+voutp outpsource vcm pwl(0 0 5.9997u 0 6.0004u 0.25 9.9997u 0.25 10.0004u -0.25 13.9997u -0.25 14.0004u 0.1
 + 21.9997u 0.1 22.0004u -0.1 30u -0.1)
-voutn outn vcm pwl(0 0 5.9997u 0 6.0004u -0.25 9.9997u -0.25 10.0004u 0.25 13.9997u 0.25 14.0004u 0.1
+voutn outnsource vcm pwl(0 0 5.9997u 0 6.0004u -0.25 9.9997u -0.25 10.0004u 0.25 13.9997u 0.25 14.0004u 0.1
 + 21.9997u 0.1 22.0004u -0.1 30u -0.1)
+
+* The outputs are driven through 50 Ohm, as the fixture drives every pin, into their 1 pF loads, so the
+* switched capacitors draw their charge from a source with an impedance
+routp outpsource outp 50
+routn outnsource outn 50
+xloadp outp 0 load
+xloadn outn 0 load
 
 * LOAD ON CTRL
 * Gates of M10 and M11 of ota_core (2 x 45 um / 0.5 um PMOS): Cgg 0.34 pF at Vsg 0.45 V, typical
