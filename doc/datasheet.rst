@@ -307,7 +307,7 @@ Rows of our own configuration, which the reviews of the plan asked for:
      - sampler sign-off
    * - Sensed common-mode shift under a 0.5 V output difference
      - at most 1.0 mV
-     - 0.128 mV
+     - 0.140 mV (run on 604c1fc)
      - slow_cold
      - extracted cmfb alone
      - cmfb sign-off

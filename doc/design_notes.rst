@@ -278,7 +278,7 @@ Drawn blocks
   same DC gain with one pole.
 - cmfb: a TopMetal1 strip that overlapped a MIM top plate by 0.7 um failed TM1.a across the diagonal
   between two concave corners. An overlap of 3 um passes.
-- cmfb: extraction lowers the sensing gain from 0.933 to 0.865 at typical (cmfb_alone), mostly from
+- cmfb: extraction lowers the sensing gain from 0.933 to 0.865 at typical (cmfb_alone, runs of 2026-12-26), mostly from
   about 10 fF on bp and bn, which divides the refresh charge. bp and bn take the top plates of C4 and
   C5 for that reason.
 - bootswitch: on a 1 um finger the generator's Metal2 column reaches only 0.365 um from the centre, so

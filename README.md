@@ -79,7 +79,7 @@ Rows of our own configuration, which the reviews of the plan asked for:
 | SFDR, goal beyond the specification | at least 72 dB | 78.0 dB | fast_cold; 78.0 to 92.6 dB |
 | bootswitch alone: tracking SFDR into 3 pF | at least 72 dB | 79.7 dB | slow_cold |
 | sampler alone: flip-around gain error, ideal amplifier of gain 1e4 | at most 0.011 % | 0.0104 % | fast_hot; 0.0100 % is the gain alone |
-| cmfb alone: sensed common-mode shift under a 0.5 V difference | at most 1.0 mV | 0.128 mV | slow_cold |
+| cmfb alone: sensed common-mode shift under a 0.5 V difference | at most 1.0 mV | 0.140 mV | slow_cold, `signoff run signoff/cmfb.toml` on 604c1fc |
 
 The settling goal is missed at the slow corners and stands in `signoff/pending` with its figures. The
 settling dip that set the figure before is gone: a 0.2 pF feedforward capacitor across each of the first
