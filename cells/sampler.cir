@@ -38,7 +38,7 @@ C32 topn botn cap_cmim w=11.14u l=11.14u ; unit of Cs on topn
 * TOP-PLATE SWITCHES
 M1 topp ph1e vcmin vss sg13_lv_nmos w=12u l=0.13u ng=6 ; vcmin near 0.3 V, so NMOS alone, wide so the track current's drop stays small against the overdrive at slow_cold
 M2 topn ph1e vcmin vss sg13_lv_nmos w=12u l=0.13u ng=6 ; matched to M1
-M3 topp reset vcmin vss sg13_lv_nmos w=2u l=0.13u ng=1 ; holds top plates until the first ph1, 0.8 kOhm settles 2 pF in 2 ns
+M3 topp reset vcmin vss sg13_lv_nmos w=2u l=0.13u ng=1 ; holds top plates until the first ph1, 0.8 kOhm settles 3 pF with a 2.4 ns time constant
 M4 topn reset vcmin vss sg13_lv_nmos w=2u l=0.13u ng=1 ; matched to M3
 * BOTTOM-PLATE RESET
 M11 botp reset vcm vss sg13_lv_nmos w=4u l=1u ng=2 ; holds the bottom plate at vcm, long for a low threshold, 2 kOhm with M12
