@@ -30,7 +30,8 @@ xloadn outn 0 load
 
 .control
 save v(outp) v(outn) v(clk) v(pd) v(ready) v(inputp) v(inputn) v(xdut.bias_en) v(xdut.run) v(xdut.xcore.xota.s) v(xdut.xcore.bp) v(xdut.xcore.vcmin) v(xdut.xcore.vctrl)
-tran 0.2n 800n
+* a 0.5 ns step, as in the step bench: the same held levels and wake times as 0.2 ns in less CPU
+tran 0.5n 800n
 set wr_singlescale
 set wr_vecnames
 wrdata staircase.txt v(outp) v(outn) v(clk) v(pd) v(ready) v(inputp) v(inputn) v(xdut.bias_en) v(xdut.run) v(xdut.xcore.xota.s) v(xdut.xcore.bp) v(xdut.xcore.vcmin) v(xdut.xcore.vctrl)

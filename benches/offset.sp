@@ -31,7 +31,8 @@ xloadn outn 0 load
 
 .control
 save v(outp) v(outn) v(clk) v(ready) v(vdd)
-tran 0.5n 440n
+* the run ends 10 ns after the read
+tran 0.5n 400n
 let half = v(vdd)[0] / 2
 let held = v(outp) - v(outn)
 meas tran hold_edge when v(clk)=$&half fall=4
