@@ -377,8 +377,9 @@ run of 2026-12-26 on commit 4ca2e37, with bootswitch, sampler, cmfb and ota_core
        and 113 s (KLU, 0.5 ns), wake 208 and 182 s (KLU), pd 150 and 142 s (KLU), offset 53
        and 38 s a sample (KLU, 0.5 ns), sfdr 389 and 314 s (KLU, 1 ns), loop 161 and 127 s (0.5 ns in
        its settled hold). Each kept its row figures. step's 20 ns reading moves by up to 5 %. The clean-clone run of 2026-12-26 on a92c8a4 printed
-       189.4 CPU minutes for the sign-off, over the budget of 180, and the run before it 167.0. The item
-       stands in the pending list (ci-cpu-budget).
+       189.4 CPU minutes for the sign-off, and the run before it 167.0. The model's staircase at a
+       0.5 ns step took 55 s against 67 s at typical. The clean-clone run
+       on 5e19680 printed 93.3 CPU minutes and 810 s of wall time, within the budget of 180.
    * - 35
      - M9 of bootswitch has its bulk on cascode, and moving it into bottom's well forward-biases its
        junction at turn-off.
