@@ -3,6 +3,11 @@
 .include ../build/wake_sequencer.spice
 .param vdd=1.2
 .param boost=1 part=1
+* sample rate in MS/s: 2.5, 5, 10 or 20
+.param rate=10
+.param period={1/(rate*1e6)}
+* 20 MS/s waits twice as many hold edges after the release
+.param pulses={rate > 15 ? 8 : 4}
 
 * SUPPLY, REFERENCE AND SOURCES
 vdd vdd 0 {vdd}
@@ -17,6 +22,13 @@ rinn inputn inn 50
 * HOLD STATE
 xhigh high vdd 0 sg13g2_tiehi
 xlow low vdd 0 sg13g2_tielo
+
+* RATE
+vrate1 rate1 0 {rate < 7.5 ? vdd : 0}
+vrate0 rate0 0 {rate > 15 || (rate > 3.75 && rate < 7.5) ? vdd : 0}
+vhalf halfmode 0 {rate < 7.5 ? vdd : 0}
+vquarter quartermode 0 {rate < 3.75 ? vdd : 0}
+vdouble doublemode 0 {rate > 15 ? vdd : 0}
 
 .if (part == 1)
 
@@ -34,13 +46,13 @@ ilone loneb 0 pulse(0 100u 140n 1n 1n 40n 200n)
 .elseif (part == 3)
 
 * SETTLED HOLD OF THE WHOLE CIRCUIT
-* The clock stops low after the first hold edge at 350 ns, so the circuit holds a zero sample to the end.
-vclock clocksource 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n 4)
+* The clock stops low after the first ready hold edge (350 ns at 10 MS/s), so the circuit holds a zero sample to the end.
+vclock clocksource 0 pulse(0 {vdd} 0 0.5n 0.5n {period/2-0.5n} {period} {pulses})
 rclock clocksource clk 100
 vpd pdsource 0 pwl(0 {vdd} 55n {vdd} 56n 0)
 rpd pdsource pd 1k
-xsequencer clk pd bias_en precharge run ready vdd 0 wake_sequencer
-xbias vdd 0 iref pd bias_en bp vctrl vcmin bias
+xsequencer clk pd rate1 rate0 bias_en precharge run ready half quarter double vdd 0 wake_sequencer
+xbias vdd 0 iref pd bias_en half quarter double bp vctrl vcmin bias
 xclock clk run ph1 ph1_b ph1e ph1e_b ph2 ph2_b reset reset_b vdd 0 clkgen
 xinputp inp botp ph1 ph1_b precharge pd vdd 0 bootswitch
 xinputn inn botn ph1 ph1_b precharge pd vdd 0 bootswitch
@@ -56,7 +68,7 @@ xloadn outn 0 load
 .else
 
 * CELLS AS IN SH_CORE
-xbias vdd 0 iref low high bp vctrl vcmin bias
+xbias vdd 0 iref low high halfmode quartermode doublemode bp vctrl vcmin bias
 xclock low high ph1 ph1_b ph1e ph1e_b ph2 ph2_b reset reset_b vdd 0 clkgen
 xinputp inp botp ph1 ph1_b low low vdd 0 bootswitch
 xinputn inn botn ph1 ph1_b low low vdd 0 bootswitch
@@ -265,11 +277,19 @@ alterparam part=3
 reset
 save i(vdd) i(vota) v(ctrl) v(ph2)
 * a 0.5 ns step gave the same currents as 0.2 ns at typical and fast_cold in less CPU
-tran 0.5n 600n
-meas tran supply_tran_a avg i(vdd) from=550n to=600n
-meas tran ota_tran_a avg i(vota) from=550n to=600n
-meas tran ctrl_tran_v avg v(ctrl) from=550n to=600n
-meas tran ph2_end find v(ph2) at=600n
+* at 10 MS/s, and the step follows the period
+let clock = @vclock[pulse]
+let stepsize = 0.5n*clock[6]/100n
+let stop = (clock[7]+2)*clock[6]
+let start = stop-clock[6]/2
+set stepvalue = $&stepsize
+set startvalue = $&start
+set stopvalue = $&stop
+tran $stepvalue $stopvalue
+meas tran supply_tran_a avg i(vdd) from=$startvalue to=$stopvalue
+meas tran ota_tran_a avg i(vota) from=$startvalue to=$stopvalue
+meas tran ctrl_tran_v avg v(ctrl) from=$startvalue to=$stopvalue
+meas tran ph2_end find v(ph2) at=$stopvalue
 let supply_op_ua = $supply_op_value
 let supply_tran_ua = -supply_tran_a*1e6
 let ota_tran_ua = ota_tran_a*1e6

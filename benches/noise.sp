@@ -33,7 +33,7 @@ xlonecap loneb 0 cap_cmim w=36.5u l=36.5u
 .elseif (part == 2)
 
 * TRACK STATE
-xbias vdd 0 iref low high bp vctrl vcmin bias
+xbias vdd 0 iref low high low low low bp vctrl vcmin bias
 xclock high high ph1 ph1_b ph1e ph1e_b ph2 ph2_b reset reset_b vdd 0 clkgen
 xinputp inp botp ph1 ph1_b low low vdd 0 bootswitch
 xinputn inn botn ph1 ph1_b low low vdd 0 bootswitch
@@ -77,7 +77,7 @@ csensefilter sensedc 0 1e9
 .else
 
 * HOLD STATE
-xbias vdd 0 iref low high bp vctrl vcmin bias
+xbias vdd 0 iref low high low low low bp vctrl vcmin bias
 xclock low high ph1 ph1_b ph1e ph1e_b ph2 ph2_b reset reset_b vdd 0 clkgen
 xinputp inp botp ph1 ph1_b low low vdd 0 bootswitch
 xinputn inn botn ph1 ph1_b low low vdd 0 bootswitch

@@ -1,9 +1,12 @@
 * GENSA ota_loop: ota_core alone in its hold-mode feedback network, loop broken at its inputs
 .param vdd=1.2
+* sample rate in MS/s: 2.5, 5, 10 or 20
+.param rate=10
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
-iref vdd bn 10u
+* the bias cell's switched diode sets every mirror to rate/10 of its 10 MS/s current
+iref vdd bn {10u*rate/10}
 
 * BIAS MIRRORS
 * Kit devices at the densities of the bias cell, so the core sees the currents it sees in the whole circuit.

@@ -24,7 +24,7 @@ vcm cmsource 0 {vdd/2}
 rcm cmsource vcm 50
 
 * DEVICE UNDER TEST
-xdut vdd 0 inp inn outp outn vcm iref clk pd ready gensa
+xdut vdd 0 inp inn outp outn vcm iref clk pd 0 0 ready gensa
 xloadp outp 0 load
 xloadn outn 0 load
 

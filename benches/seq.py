@@ -13,7 +13,7 @@ from measure import model
 from measure.waveform import MeasureError
 
 BENCH = ROOT / "benches" / "seq_tb.sv"
-COUNTS = ["releases", "ready_rises", "flagged_samples", "failures", "reset_unknowns"]
+COUNTS = ["releases", "ready_rises", "flagged_samples", "rate_changes", "failures", "reset_unknowns"]
 FAILURE = re.compile(r"^failure: (\w+) at (\d+(?:\.\d+)?) ns$")
 COUNT = re.compile(r"^(\w+) = (\d+)$")
 
@@ -63,6 +63,8 @@ def parse_log(text):
         raise SeqError(f"failures = {counts['failures']} but {len(failures)} failure lines")
     if counts["releases"] == 0:
         raise SeqError("no release of pd was checked, so the bench checked nothing")
+    if counts["rate_changes"] == 0:
+        raise SeqError("no change of rate was checked")
     return counts, failures
 
 
@@ -75,7 +77,7 @@ def tool(name):
 
 def simulate(folder, rtl, model, parameters):
     """Compiles the bench around the model and the sequencer in Icarus, runs it and returns its output."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     sources = [Path(model), Path(rtl), BENCH]
     for source in sources:

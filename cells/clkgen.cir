@@ -21,13 +21,4 @@ X14 ph2_b hold_b vdd vss sg13g2_buf_4 ; own driver for PMOS gates
 * RESET
 X15 reset run vdd vss sg13g2_inv_4 ; drives 50 fF of gates
 X16 reset_b run vdd vss sg13g2_buf_4 ; own driver for PMOS gates
-* WIRE LOADS
-C1 ph1 vss cparasitic c=15f ; estimated route to the switches
-C2 ph1_b vss cparasitic c=15f ; estimated route to the switches
-C3 ph1e vss cparasitic c=15f ; estimated route to the switches
-C4 ph1e_b vss cparasitic c=15f ; estimated route to the switches
-C5 ph2 vss cparasitic c=15f ; estimated route to the switches
-C6 ph2_b vss cparasitic c=15f ; estimated route to the switches
-C7 reset vss cparasitic c=15f ; estimated route to the switches
-C8 reset_b vss cparasitic c=15f ; estimated route to the switches
 .ends

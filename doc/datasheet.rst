@@ -39,10 +39,16 @@ Pins
      - 10 uA reference current sunk by GENSA, opened in power-down
    * - clk
      - input
-     - 10 MHz sample clock. High tracks, the falling edge is the hold edge
+     - sample clock at the rate that rate1 and rate0 select, 10 MHz with both low. High tracks, the
+       falling edge is the hold edge
    * - pd
      - input
      - power-down, high is off, asynchronous
+   * - rate1, rate0
+     - input
+     - rate mode, asynchronous: 00 is 10 MS/s, 01 is 20 MS/s, 10 is 2.5 MS/s and 11 is 5 MS/s. Tied low,
+       GENSA is the circuit of the specification. Every bias current follows the rate. A change drops
+       ready and run at once and takes the circuit through the reset configuration, as a wake-up does
    * - ready
      - output
      - high while held samples are valid

@@ -156,14 +156,17 @@ module gensa (
     input  real  iref,
     input  logic clk,
     input  logic pd,
+    input  logic rate1,
+    input  logic rate0,
     output real  outp,
     output real  outn,
     output logic ready
 );
 
-  logic bias_en, precharge, run;
+  logic bias_en, precharge, run, half, quarter, double;
 
+  // The core keeps its 10 MS/s parameters in every mode
   sh_core core (.vdd, .vss, .inp, .inn, .vcm, .iref, .clk, .pd, .bias_en, .precharge, .run, .outp, .outn);
-  wake_sequencer sequencer (.clk, .pd, .bias_en, .precharge, .run, .ready);
+  wake_sequencer sequencer (.clk, .pd, .rate1, .rate0, .bias_en, .precharge, .run, .ready, .half, .quarter, .double);
 
 endmodule

@@ -10,7 +10,8 @@ module step_bench;
   string path;
   integer file;
 
-  gensa dut (.vdd(vdd), .vss(0.0), .inp, .inn, .vcm, .iref, .clk, .pd, .outp, .outn, .ready);
+  gensa dut (.vdd(vdd), .vss(0.0), .inp, .inn, .vcm, .iref, .clk, .pd, .rate1(1'b0), .rate0(1'b0), .outp, .outn,
+             .ready);
 
   task automatic line(input logic clock, input logic down);
     $fwrite(file, " %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e\n", $realtime * 1e-9, outp, outn, vcm,

@@ -15,7 +15,8 @@ module tone_bench;
   string path;
   integer file, flagged;
 
-  gensa dut (.vdd(vdd), .vss(0.0), .inp, .inn, .vcm, .iref, .clk, .pd, .outp, .outn, .ready);
+  gensa dut (.vdd(vdd), .vss(0.0), .inp, .inn, .vcm, .iref, .clk, .pd, .rate1(1'b0), .rate0(1'b0), .outp, .outn,
+             .ready);
 
   // STIMULUS
   // Clock and pd release as in the sfdr bench, tone at tone_bin of record

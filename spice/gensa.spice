@@ -1,9 +1,9 @@
 * GENSA sample-and-hold, top level
 
-.subckt sh_core vdd vss inp inn outp outn vcm iref clk pd bias_en precharge run
+.subckt sh_core vdd vss inp inn outp outn vcm iref clk pd bias_en precharge run half quarter double
 
 * BIAS AND CLOCK PHASES
-xbias vdd vss iref pd bias_en bp vctrl vcmin bias
+xbias vdd vss iref pd bias_en half quarter double bp vctrl vcmin bias
 xclock clk run ph1 ph1_b ph1e ph1e_b ph2 ph2_b reset reset_b vdd vss clkgen
 
 * INPUT SWITCHES
@@ -25,7 +25,7 @@ xcmfb vdd vss outp outn ctrl vcm vctrl ph1 ph1_b ph2 ph2_b reset reset_b pd bias
 
 .include ../build/wake_sequencer.spice
 
-.subckt gensa vdd vss inp inn outp outn vcm iref clk pd ready
-xcore vdd vss inp inn outp outn vcm iref clk pd bias_en precharge run sh_core
-xsequencer clk pd bias_en precharge run ready vdd vss wake_sequencer
+.subckt gensa vdd vss inp inn outp outn vcm iref clk pd rate1 rate0 ready
+xcore vdd vss inp inn outp outn vcm iref clk pd bias_en precharge run half quarter double sh_core
+xsequencer clk pd rate1 rate0 bias_en precharge run ready half quarter double vdd vss wake_sequencer
 .ends gensa

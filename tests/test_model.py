@@ -443,7 +443,9 @@ def test_deck_includes_and_corner_supply(tmp_path, monkeypatch):
 def test_kit_cells_of_the_sequencer():
     bench = bench_module()
     text = (ROOT / "build" / "wake_sequencer.spice").read_text()
-    assert bench.used_kit_cells(text) == {"sg13g2_inv_1", "sg13g2_nor2b_1", "sg13g2_dfrbpq_1", "sg13g2_tiehi"}
+    assert bench.used_kit_cells(text) == {f"sg13g2_{name}" for name in (
+        "a221oi_1", "and2_1", "dfrbpq_1", "inv_1", "mux2_1", "nand2b_1", "nand4_1", "nor2_1", "nor2b_1", "nor3_1",
+        "o21ai_1", "tiehi", "xnor2_1", "xor2_1")}
     cells = bench.kit_cells({"sg13g2_tiehi", "sg13g2_dfrbpq_1"})
     assert bench.subcircuits(cells) == {"sg13g2_tiehi", "sg13g2_dfrbpq_1"}
     with pytest.raises(bench.BenchError, match="nokit_cell"):

@@ -33,7 +33,8 @@ def rules(rtl, folder):
 
 def test_log_counts():
     counts, failures = seq.parse_log((CASES / "seq_log.txt").read_text())
-    assert counts == {"releases": 121, "ready_rises": 109, "flagged_samples": 488, "failures": 3, "reset_unknowns": 1}
+    assert counts == {"releases": 121, "ready_rises": 109, "flagged_samples": 488, "rate_changes": 144, "failures": 3,
+                      "reset_unknowns": 1}
     assert failures == [("full_ph1_before_ready", 1550.001), ("settled_when_ready", 1590.0),
                         ("ready_low_after_pd", 2130.0)]
 
@@ -46,6 +47,22 @@ def test_log_garbled_count():
 def test_log_missing_count():
     text = (CASES / "seq_log.txt").read_text().replace("reset_unknowns = 1\n", "")
     with pytest.raises(seq.SeqError, match="reset_unknowns"):
+        seq.parse_log(text)
+
+
+def test_log_missing_or_garbled_rate_changes():
+    text = (CASES / "seq_log.txt").read_text()
+    with pytest.raises(seq.SeqError, match="rate_changes"):
+        seq.parse_log(text.replace("rate_changes = 144\n", ""))
+    with pytest.raises(seq.SeqError, match="garbled count"):
+        seq.parse_log(text.replace("rate_changes = 144", "rate_changes = many"))
+    with pytest.raises(seq.SeqError, match="twice"):
+        seq.parse_log(text.replace("rate_changes = 144\n", "rate_changes = 144\nrate_changes = 144\n"))
+
+
+def test_log_no_rate_change_checked():
+    text = (CASES / "seq_log.txt").read_text().replace("rate_changes = 144", "rate_changes = 0")
+    with pytest.raises(seq.SeqError, match="no change of rate"):
         seq.parse_log(text)
 
 
@@ -107,8 +124,10 @@ def test_parameters_missing_and_garbled(tmp_path):
 def test_product_passes(tmp_path):
     counts, found = rules(ROOT / "rtl" / "wake_sequencer.sv", tmp_path)
     assert found == {} and counts["failures"] == 0 and counts["reset_unknowns"] == 0
-    # 14 releases, the first run, 80 pulses, and 10 wake-ups after a pulse in wake-up with 4 before one
-    assert counts["ready_rises"] == 109 and counts["flagged_samples"] > 300
+    # At 10 MS/s: 14 releases, the first run, 80 pulses, and 10 wake-ups after a pulse in wake-up with 4 before
+    # one, 109 in all. Then 6 releases in each of the 4 modes, the release before the changes, and 144 changes.
+    assert counts["ready_rises"] == 109 + 24 + 1 + 144 and counts["releases"] == 121 + 24 + 1
+    assert counts["rate_changes"] == 144 and counts["flagged_samples"] > 300
 
 
 def patched(patch, folder):
@@ -127,6 +146,27 @@ def test_planted_fault_ready_one_clock_early(tmp_path):
     assert "precharge_low_in_run" not in found and counts["reset_unknowns"] == 0
 
 
+# Rules of the rate modes, which a sequencer without them breaks
+RATE_RULES = {"run_falls_on_rate_change", "ready_with_stale_mode", "mode_changed_in_run", "ready_within_rate_budget",
+              "mode_matches_rate", "settled_when_ready"}
+
+
+def test_planted_fault_ready_held_through_rate_change(tmp_path):
+    rtl = patched(ROOT / "tests" / "faults" / "ready_held_through_rate_change.patch", tmp_path)
+    counts, found = rules(rtl, tmp_path / "run")
+    # ready never rises again after a change, and its stale mode is flagged at each hold edge
+    assert found.get("ready_within_rate_budget", 0) == counts["rate_changes"] == 144
+    assert found.get("ready_with_stale_mode", 0) >= 144 and set(found) <= RATE_RULES
+    assert counts["reset_unknowns"] == 0
+
+
+def test_run_held_through_rate_change(tmp_path):
+    counts, found = rules(patched(CASES / "seq_run_held_through_rate_change.patch", tmp_path), tmp_path / "run")
+    assert found.get("run_falls_on_rate_change", 0) == counts["rate_changes"] == 144
+    assert found.get("mode_matches_rate", 0) >= 144 and "mode_changed_in_run" not in found
+    assert set(found) <= RATE_RULES
+
+
 def test_precharge_through_run(tmp_path):
     _, found = rules(patched(CASES / "seq_precharge_overlap.patch", tmp_path), tmp_path / "run")
     assert set(found) == {"precharge_low_in_run"}
@@ -134,7 +174,7 @@ def test_precharge_through_run(tmp_path):
 
 def test_precharge_with_bias(tmp_path):
     _, found = rules(patched(CASES / "seq_precharge_at_release.patch", tmp_path), tmp_path / "run")
-    assert set(found) == {"bias_en_rose_first"}
+    assert set(found) == {"bias_en_rose_first", "bias_settles_before_precharge"}
 
 
 def test_bias_off_during_precharge(tmp_path):
