@@ -25,7 +25,7 @@ M43 nominal_sink half_b control_full vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as M23
 M44 control_double bn vss vss sg13_lv_nmos w=8u l=1u ng=4 ; four more units, on at 20 MS/s
 M45 nominal_sink double control_double vss sg13_lv_nmos w=4u l=0.13u ng=1 ; as M25
 M21 vctrl pd_b nominal_sink vss sg13_lv_nmos w=8u l=0.13u ng=4 ; opens the sink in power-down so its leakage does not load the keeper, wide for a small drop
-M11 vctrl diode_gate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; a 5 um finger of the CMFB-driven load at 20 uA in 4 um, the same density
+M11 vctrl diode_gate vdd vdd sg13_lv_pmos w=3.5u l=0.5u ng=1 ; a little above a load finger's density, so the output common mode is centred over the rates
 M14 diode_gate pd_b vctrl vss sg13_lv_nmos w=1u l=0.5u ng=1 ; closes M11's diode in operation, long for a low threshold
 M22 diode_gate pd vctrl vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; parallel PMOS, so that M11's gate never floats
 M12 diode_gate pd_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; turns M11 off in power-down

@@ -294,6 +294,15 @@ Drawn blocks
   bootswitch splits M3 into fingers with no stable names, so the charge is no longer measured; step
   prints ``m3_forward_mv`` from the node voltages.
 
+- clkgen: a via centred on a point such as x.xx75 comes out 0.195 um wide on Magic's 5 nm grid, and
+  Magic then writes no cut at all, with its own DRC silent. Only LVS showed the open net. The clkgen
+  script rounds its pin points to 10 nm.
+- bias: the kit generator puts the gate contacts of a 0.15 um device 0.12 um from its source and
+  drain contacts on Metal1, against 0.18 um in M1.b. bias.tcl asks the generator for
+  ``gate_to_polycont 0.35`` on M15 to M20.
+- bias: ``cover_resistors`` in draw.tcl adds nSD to every resistor, which would make the rppd legs
+  of the vcm_in divider rhigh. bias.tcl covers its own resistors, with nSD on R3 alone.
+
 Sequencer synthesis
 -------------------
 
@@ -307,6 +316,41 @@ Clock generator
 
 - ph1e to ph1 skew was 0.17 ns with one delay cell, and the delay also held back ph1 rising. A longer
   delay cell plus an AND gate now delays only the fall of ph1: 0.31 ns skew at typical.
+
+Rate modes
+----------
+
+- The first cut switched the units of the reference diode M2 (one, two, four or eight), so that every
+  mirror on bn followed the rate. The bias block's own row, each mode's mirrored current against 2,
+  1/2 and 1/4 of the 10 MS/s current, read 18 to 24 % on the extracted cell (bias_alone, runs of
+  2026-12-26). Each output's drain sits at bp or vctrl, 0.6 to 0.8 V, against bn for the diode, and
+  at 2.5 MS/s the diode units ran at a quarter of their density, in weak inversion, where that
+  difference moves the current most. At 20 MS/s the lone unit lifted bn so far at slow_cold that the
+  bench reference lost its compliance (7.8 uA for 10 uA).
+- Fix: the diode stays two units at 10 uA, and the sink units behind M4 and M10 switch instead (one,
+  two, four or eight, each behind a drain switch), so every unit runs at the diode's density in every
+  mode. The row reads 6.1 to 9.3 %, all at 2.5 MS/s, where bp sits higher with M5 at a quarter of
+  its current. An ideal cascode on M4 brought the first cut to 1.5 %, and the row's limit is 10 %.
+  M10 went from 25 to 20 uA so that it has whole units in every mode, and M11 from 5 to 4 um for the
+  same density.
+- vcmin moved by 5 mV between modes from the drop across the one power-down switch M13 that the four
+  divider units shared. Each unit now has its own, and the shift is under 0.23 mV.
+- The active power at 10 MS/s was 140.1 pJ a sample over its 12 uW fixed part, the reference current
+  alone, since every other branch now follows the rate (power, typical, a scratch run of
+  2026-12-26). The divider's units are 1.5 times longer, 69 uW at 10 MS/s against 103 uW. The power
+  row holds each mode to 140 pJ a sample plus 70 uW that need not follow the rate, and power prints
+  the fixed part and the energy a sample apart.
+- The output common mode moved with the current, read 0.4 of a period into hold and still the same
+  200 ns later: about +7, +2, -12 and -23 mV at 2.5, 5, 10 and 20 MS/s at typical with M11 at 4 um
+  (step, scratch runs of 2026-12-26). It is a static offset of the CMFB, not settling. A 4.5 kOhm
+  divider against 3 kOhm and twice the divider units at 20 MS/s each moved it by under 0.1 mV, so the
+  divider is not its cause. M11 at 3.5 um gave +1.0 and -11.0 mV at 10 and 20 MS/s, and 4.5 um gave
+  -14.1 and -32.9 mV, so M11 is 3.5 um.
+- The first sequencer for the modes loaded the mode at the first hold edges from a synchroniser that
+  had not yet been clocked after power-down, and in the loop bench at 2.5 MS/s the circuit ran at
+  the 10 MS/s current (1166 uA in the settled hold against 384 uA in the operating point). The
+  sequencer keeps its synchroniser clocked in power-down and restarts its count whenever the mode
+  changes, so a release in any mode applies the mode before precharge.
 
 Benches
 -------

@@ -11,7 +11,7 @@ set dev {
     M41 {nmos 1    0.13 1 nominal_sink quarter_b control_half}
     M43 {nmos 2    0.13 1 nominal_sink half_b control_full}
     M45 {nmos 4    0.13 1 nominal_sink double control_double}
-    M11 {pmos 4    0.5  1 vctrl diode_gate vdd}
+    M11 {pmos 3.5  0.5  1 vctrl diode_gate vdd}
     M12 {pmos 1    0.13 1 diode_gate pd_b vdd}
     M14 {nmos 1    0.5  1 diode_gate pd_b vctrl}
     M15 {pmos 0.15 0.5  1 keeper_upper vctrl vdd}
