@@ -73,6 +73,8 @@ csensefilter sensedc 0 1e9
 * STARTING GUESS
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(ctrl)={vdd/2} v(common)={vdd/2}
 .nodeset v(xinputp.gate)={vdd/2+boost} v(xinputn.gate)={vdd/2+boost} v(xinputp.top)={vdd/2+boost} v(xinputn.top)={vdd/2+boost}
+* the drawn bias needs its outputs guessed at slow_hot, where every homotopy failed without them
+.nodeset v(bp)={vdd-0.55} v(vctrl)={vdd-0.55} v(vcmin)={0.3*vdd}
 
 .else
 

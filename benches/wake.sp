@@ -41,10 +41,11 @@ save v(outp) v(outn) v(vcm) v(clk) v(pd) v(ready) v(xdut.xcore.xota.n1p) v(xdut.
 foreach moment 1n 51n 49n
   alterparam release = $moment
   reset
-  if $moment = 51n
-    tran 0.2n 600n
-  else
+  * a release 1 ns before a hold edge can miss it, so 49n runs as long as 51n
+  if $moment = 1n
     tran 0.2n 540n
+  else
+    tran 0.2n 600n
   end
   wrdata wake_$moment v(outp) v(outn) v(vcm) v(clk) v(pd) v(ready) v(xdut.xcore.xota.n1p) v(xdut.xcore.xota.n1n) v(xdut.xcore.xota.s) v(xdut.xcore.xota.g) v(xdut.run)
   wrdata stress_$moment v(outp) v(xdut.xcore.xflipp.gate) v(xdut.xcore.xflipp.top) v(xdut.xcore.xflipp.bottom) v(xdut.xcore.xflipp.link) v(xdut.xcore.xflipp.cascode) v(xdut.xcore.xflipp.close) v(xdut.xcore.xflipp.release) v(xdut.xcore.xflipp.open) v(xdut.xcore.xinputp.gate) v(xdut.xcore.xinputp.top) v(xdut.xcore.xinputp.bottom) v(xdut.xcore.xinputp.link) v(xdut.xcore.xinputp.cascode) v(xdut.xcore.xinputp.close) v(xdut.xcore.xinputp.release) v(xdut.xcore.xinputp.open) v(xdut.xcore.botp) v(inp) v(vdd)
