@@ -351,6 +351,16 @@ Rate modes
   the 10 MS/s current (1166 uA in the settled hold against 384 uA in the operating point). The
   sequencer keeps its synchroniser clocked in power-down and restarts its count whenever the mode
   changes, so a release in any mode applies the mode before precharge.
+- With the rate synchroniser the sequencer has more cells on pd, and at slow_cold a release 1 ns before
+  a hold edge missed that edge: ready came a period later, and the wake bench's 49 ns release, run to
+  540 ns, had only two ready samples, so wake gave no figure there (clean-clone run on 22a8823). That
+  release now runs to 600 ns, as the 51 ns one does, and reads 340.9 ns (wake, slow_cold, a scratch run
+  of 2026-12-26).
+- With bias drawn, every homotopy of the noise bench's track operating point failed at slow_hot, and
+  the model bench stopped there (clean-clone run on 22a8823). A guess of bp, vctrl and vcmin lets it
+  converge by gmin stepping, in 29 s against 3.4 minutes to fail.
+- The loop bench at slow_hot and 20 MS/s took 6.3 CPU minutes, its operating points all by source
+  stepping, past the bench's 5 minutes, so loop now has 10.
 
 Benches
 -------

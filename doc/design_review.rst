@@ -315,9 +315,10 @@ Third review
 ------------
 
 The third review read the landed circuit's sign-off run, its waveforms and its held samples read again at
-other instants, and the plan's new parts (margins, the other blocks drawn, rate modes, CI time). Findings
-36 to 41 belong to the rate modes and are not built yet. Figures in this table come from the sign-off
-run of 2026-12-26 on commit 4ca2e37, with bootswitch, sampler, cmfb and ota_core extracted, unless the row names a scratch run.
+other instants, and the plan's new parts (margins, the other blocks drawn, rate modes, CI time). Figures
+in rows 30 to 35 come from the sign-off run of 2026-12-26 on commit 4ca2e37, with bootswitch, sampler,
+cmfb and ota_core extracted, and those in rows 36 to 41 from the clean-clone CI run of 2026-12-26 on
+commit bca9c2b, with all six analog blocks extracted, unless the row names a scratch run.
 
 .. list-table::
    :header-rows: 1
@@ -389,6 +390,61 @@ run of 2026-12-26 on commit 4ca2e37, with bootswitch, sampler, cmfb and ota_core
      - lvs of signoff/bootswitch.toml: match. step and sfdr print ``junction_forward_mv``, the largest
        forward bias of any isolated-well junction of the input and flip-around switches: at most 158.7 mV (slow_cold), at M7's
        drain on link, below conduction.
+   * - 36
+     - With only bp scaled by the rate, vctrl_nom keeps its 10 MS/s value, since its sink hangs on bn,
+       and the output common mode sits about 110 mV high at 2.5 MS/s.
+     - serious
+     - The reference diode stays at 10 uA and every sink on bn switches its units (one, two, four or
+       eight), M10 of vctrl_nom among them, so every branch of bias follows the rate at the diode's
+       density (design notes, Rate modes). The vcm_in divider is four units, one to four of them on.
+     - step at slow_hot in each mode: ``output_cm_error_mv`` +6.0 mV at 2.5 MS/s, +2.2 mV at 5 MS/s,
+       -5.4 mV at 10 MS/s, -20.7 mV at 20 MS/s. bias_alone: mirror ratio within 6.1 to 9.3 % of 2, 1/2
+       and 1/4 (row ``mirror_ratio``, at most 10 %), vcmin within 0.23 mV.
+   * - 37
+     - Running the CMFB through a change of rate leaves C1 and C2 at the old vcm - vctrl, and the first
+       ready sample 50 to 170 mV off in common mode.
+     - serious
+     - The sequencer synchronises rate1 and rate0 as it does pd, and on a change drops run and ready at
+       once, applies the new mode while run is low, waits as after a release (twice as many hold edges
+       at 20 MS/s), precharges, runs a full ph1 and raises ready on the hold edge that ends it.
+     - rate_change at typical, 10 to 2.5, 2.5 to 20 and 20 to 10 MS/s: first ready sample within
+       0.0075 % of the last of its mode and 15.4 mV of vcm, ready at most 0.70 of its budget. seq
+       changes the rate at eight tenths of the period and 1 ns either side of each edge, between every
+       pair of modes: 144 changes, 0 failures, among its rules ``run_falls_on_rate_change``. The planted
+       fault ready_held_through_rate_change is caught by seq.
+   * - 38
+     - The share of the first stage's load conductance that M19 and M20 cancel changes with the
+       current: its net conductance and the hold-loop gain in each mode.
+     - serious
+     - Shown in each mode. M19 and M20 do not switch yet.
+     - ota_loop at fast_cold over 6 mismatch samples at 2.5 MS/s: 10.3 uS (at least 10). loop at
+       fast_hot and slow_hot: 49.4 to 51.9 dB; 49.4 dB at slow_hot and 2.5 MS/s is missed and pending.
+       The first stage's net conductance falls only from 34.5 to 19.7 uS from 10 to 2.5 MS/s there,
+       since its common-mode sense resistors do not follow the current.
+   * - 39
+     - 140 pJ a sample cannot hold in every mode while iref, the bias diodes and the vctrl branch stay
+       fixed.
+     - serious
+     - Only iref stays fixed, 12.2 uW. The divider's units are 1.5 times longer, and M10 is 20 uA. The
+       row holds each mode to 140 pJ a sample plus 70 uW, and power prints the fixed part and the
+       energy a sample apart.
+     - power at typical: 0.392, 0.711, 1.33 and 2.45 mW at 2.5, 5, 10 and 20 MS/s, 0.85 to 0.93 of the
+       budget. 152, 140, 132 and 122 pJ a sample over the fixed part.
+   * - 40
+     - Per-mode sfdr, the model per mode and the rate-change sweep would take CI past its budget.
+     - serious
+     - CI holds each mode's bounding rows only, and every new run was timed before it joined: loop at
+       slow_hot and 20 MS/s 6.3 CPU minutes, rate_change about 12.5, the rest 1 to 4 each. step, sfdr,
+       power and loop take the rate, with a time step in proportion to the period.
+     - The clean-clone run on 22a8823 printed 325.4 CPU minutes, with the machine about half as fast as
+       in the run on 5e19680 (93.3 minutes): the same sfdr run took 203 s of CPU at 05:30 and 390 s at
+       08:25. The budget stands in the pending list. ``make modes`` is not built yet.
+   * - 41
+     - The 20 MS/s settling rows would run only at 1.08 V, so no 20 MS/s figure would be held.
+     - minor
+     - Rows at typical and at slow_hot with vdd at 1.2 V, which must pass, beside the row at slow_hot.
+     - step at 20 MS/s: 0.0088 % at typical, 0.015 % at slow_hot and 1.2 V, and 0.031 % at slow_hot
+       and 1.08 V, all within 0.1 %.
 
 Headroom against the device table
 ---------------------------------
