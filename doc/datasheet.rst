@@ -149,13 +149,13 @@ commit 4ca2e37, before the rate modes, and were not measured again.
      - gensa sign-off in CI
    * - Power-down release to the first ready sample's settle point
      - at most 500 ns
-     - 339 ns
-     - every corner
+     - 341 ns
+     - slow_cold, 339 to 341 ns
      - six blocks extracted
      - gensa sign-off in CI
    * - Error of the first ready sample
      - at most 0.1 %
-     - 0.0073 %
+     - 0.0058 %
      - slow_hot
      - six blocks extracted
      - gensa sign-off in CI
@@ -185,14 +185,14 @@ commit 4ca2e37, before the rate modes, and were not measured again.
      - gensa sign-off in CI
    * - Model against transistors, settling at 40 ns
      - at most 0.05 pp
-     - 0.013 pp
-     - slow_cold, 0.00021 to 0.013 pp
+     - 0.015 pp
+     - slow_cold, 0.00028 to 0.015 pp
      - model and six blocks extracted
      - gensa sign-off in CI
    * - SFDR over 4096 samples on the model, stretch bar
      - at least 66 dB
-     - 87.6 dB
-     - slow_hot, 87.6 to 90.6 dB
+     - 86.5 dB
+     - slow_hot, 86.5 to 90.6 dB
      - model
      - gensa sign-off in CI
    * - Sequencer bench failures
@@ -463,7 +463,7 @@ Power-up and power-down
   falling clock edges, precharges the bootstrap capacitors until the next rising edge, then starts the
   first track phase. ready rises on the hold edge that ends that phase, between about 200 and 300 ns
   after the release depending on where in the clock period it falls. The first ready sample settles
-  at most 339 ns after the release (wake bench, every corner).
+  at most 341 ns after the release (wake bench, slow_cold).
 - From pd high until the first track phase the top plates sit at vcm_in, the outputs are shorted and held
   at vcm, and the CMFB control line is held at its nominal level, so no loop is open while the bias
   ramps. The CMFB capacitors keep their charge through power-down through a keeper on vctrl.
@@ -614,7 +614,7 @@ What the model leaves out, which an integrator should know:
   a difference (design notes, Settling dip). The model's error at 20 and 30 ns is therefore well below
   the circuit's, and model_agreement holds because the circuit's own error at 40 ns is under 0.05 %.
 - The odd-order term is static. It leaves out the track-phase distortion at 4.84 MHz, so the model's
-  SFDR of 87.6 to 90.6 dB is above the circuit's 79.3 to 89.8 dB on the sfdr bench. Use the sfdr
+  SFDR of 86.5 to 90.6 dB is above the circuit's 79.3 to 89.8 dB on the sfdr bench. Use the sfdr
   bench's figures for the ADC's distortion budget.
 - The model has no kick from the flip-around switches at ph2, and runs 1 to 2 ns ahead of the circuit
   during the first 20 ns of the hold.

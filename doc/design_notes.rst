@@ -359,6 +359,12 @@ Rate modes
 - With bias drawn, every homotopy of the noise bench's track operating point failed at slow_hot, and
   the model bench stopped there (clean-clone run on 22a8823). A guess of bp, vctrl and vcmin lets it
   converge by gmin stepping, in 29 s against 3.4 minutes to fail.
+- The first clean-clone run with the rate modes, on 22a8823, took 325.4 CPU minutes for the sign-off,
+  and the one on bca9c2b 271.5, against 93.3 on 5e19680 that morning. The same sfdr deck at typical
+  took 203 s of CPU at 05:30 and 390 s at 08:25, with bias and clkgen extracted or as schematics alike,
+  so about half of the rise is the machine. Between the two runs the rate-path fault moved to the bias
+  block's own sign-off, where bias_alone catches it in seconds, against four power runs in the whole
+  circuit's, and the 10 MS/s power row shares the active power row's run.
 - The loop bench at slow_hot and 20 MS/s took 6.3 CPU minutes, its operating points all by source
   stepping, past the bench's 5 minutes, so loop now has 10.
 

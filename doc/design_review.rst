@@ -436,9 +436,11 @@ commit bca9c2b, with all six analog blocks extracted, unless the row names a scr
      - CI holds each mode's bounding rows only, and every new run was timed before it joined: loop at
        slow_hot and 20 MS/s 6.3 CPU minutes, rate_change about 12.5, the rest 1 to 4 each. step, sfdr,
        power and loop take the rate, with a time step in proportion to the period.
-     - The clean-clone run on 22a8823 printed 325.4 CPU minutes, with the machine about half as fast as
-       in the run on 5e19680 (93.3 minutes): the same sfdr run took 203 s of CPU at 05:30 and 390 s at
-       08:25. The budget stands in the pending list. ``make modes`` is not built yet.
+     - The clean-clone runs on 22a8823 and bca9c2b printed 325.4 and 271.5 CPU minutes, with the machine
+       about half as fast as in the run on 5e19680 (93.3 minutes): the same sfdr run took 203 s of CPU
+       at 05:30 and 390 to 396 s from 08:25. The rate-path fault moved to the bias block alone, and the
+       10 MS/s power row shares the active power run, between the two. The budget stands in the
+       pending list. ``make modes`` is not built yet.
    * - 41
      - The 20 MS/s settling rows would run only at 1.08 V, so no 20 MS/s figure would be held.
      - minor

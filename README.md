@@ -44,15 +44,15 @@ the sequencer's kit cells and the bench's tie cells are netlists, and signoff la
 | Common-mode loop phase margin | at least 45 deg | 102.8 deg | fast_hot; 102.8 to 107.9 deg |
 | SFDR, 64 samples, 4.84375 MHz | at least 60 dB | 79.3 dB | slow_cold; 79.3 to 89.8 dB |
 | SFDR over 6 mismatch samples | at least 60 dB | 82.6 dB | typical, sample 3; 82.6 to 94.3 dB |
-| Wake-up to the first ready sample | at most 500 ns | 339 ns | every corner |
-| Error of the first ready sample | at most 0.1 % | 0.0073 % | slow_hot |
+| Wake-up to the first ready sample | at most 500 ns | 341 ns | slow_cold; 339 to 341 ns |
+| Error of the first ready sample | at most 0.1 % | 0.0058 % | slow_hot |
 | Active power at 10 MS/s | at most 2.8 mW | 1.33 mW | typical |
 | Power-down current | at most 2 uA | 1.54 uA | fast_hot |
 | Output noise, estimate from .noise | at most 200 uV | 172 uV | typical, 85 C |
 | Offset before trim, sigma of 20 samples | no limit | 3.3 mV | typical |
 | Settling at 40 ns, stretch bar | at most 0.05 % | 0.015 % | slow_cold |
-| Model against transistors, settling at 40 ns | at most 0.05 pp | 0.013 pp | slow_cold; 0.0002 to 0.013 pp |
-| SFDR over 4096 samples on the model, stretch bar | at least 66 dB | 87.6 dB | slow_hot; 87.6 to 90.6 dB |
+| Model against transistors, settling at 40 ns | at most 0.05 pp | 0.015 pp | slow_cold; 0.0003 to 0.015 pp |
+| SFDR over 4096 samples on the model, stretch bar | at least 66 dB | 86.5 dB | slow_hot; 86.5 to 90.6 dB |
 | Sequencer bench failures | 0 | 0 | RTL in Icarus around the model |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus |
 | Violations after routing | 0 | 0 | the kit's OpenROAD flow |
@@ -196,12 +196,11 @@ runs the tests, then `signoff run` on each configuration in `signoff/`. Only a l
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 `.ci/run` prints the sign-off's wall time and CPU minutes at its end. The clean-clone run of 2026-12-26
-on commit 5e19680, with an empty HOME on this project's 8 cores, took 866 s, of which the sign-off took
-810 s and 93.3 CPU minutes, within the budget of 180. The two clean-clone runs before it, on af5dc2c and
-a92c8a4, printed 167.0 and 189.4 CPU minutes with the same decks but for the two trims of the design
-notes, worth about two CPU minutes, so the CPU time of one sign-off moves by up to a factor of two
-between runs on this machine. The figures of the run on 5e19680 agree with the tables above to the
-digits printed.
+on commit bca9c2b, with an empty HOME on this project's 8 cores, exited 0 in 2872 s, of which the
+sign-off took 2739 s and 271.5 CPU minutes. That is over the budget of 180 CPU minutes, and it stands in
+the pending list. The machine ran about half as fast as in the run on 5e19680 that morning, which
+printed 93.3 CPU minutes before the rate modes: the same sfdr run took 203 s of CPU then and 396 s in
+this run. The tables above are that run's figures.
 
 ## Layout of the repository
 
