@@ -15,8 +15,10 @@ vmeter mirror iref 0
 * CLOCK, RATE AND POWER-DOWN
 vclock clocksource 0 pulse(0 {vdd} 0 0.5n 0.5n {period/2-0.5n} {period})
 rclock clocksource clk 100
-vrate1 rate1 0 {rate < 7.5 ? vdd : 0}
-vrate0 rate0 0 {rate > 15 || (rate > 3.75 && rate < 7.5) ? vdd : 0}
+vrate1 rate1source 0 {rate < 7.5 ? vdd : 0}
+rrate1 rate1source rate1 1k
+vrate0 rate0source 0 {rate > 15 || (rate > 3.75 && rate < 7.5) ? vdd : 0}
+rrate0 rate0source rate0 1k
 vpd pdsource 0 pwl(0 {vdd} 55n {vdd} 56n 0)
 rpd pdsource pd 1k
 

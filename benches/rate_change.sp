@@ -19,8 +19,10 @@ rclock clocksource clk 100
 
 * RATE PINS
 * 00 is 10 MS/s, 10 is 2.5 MS/s and 01 is 20 MS/s
-vrate1 rate1 0 pwl(0 0 {first} 0 {first+1n} {vdd} {second} {vdd} {second+1n} 0)
-vrate0 rate0 0 pwl(0 0 {second} 0 {second+1n} {vdd} {third} {vdd} {third+1n} 0)
+vrate1 rate1source 0 pwl(0 0 {first} 0 {first+1n} {vdd} {second} {vdd} {second+1n} 0)
+rrate1 rate1source rate1 1k
+vrate0 rate0source 0 pwl(0 0 {second} 0 {second+1n} {vdd} {third} {vdd} {third+1n} 0)
+rrate0 rate0source rate0 1k
 vpd pdsource 0 pwl(0 {vdd} 55n {vdd} 56n 0)
 rpd pdsource pd 1k
 
