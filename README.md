@@ -85,7 +85,8 @@ Rows of our own configuration, which the reviews of the plan asked for:
 | clkgen alone: smallest gap between the phases at 20 MHz | at least 0.1 ns | 0.28 ns | fast_cold; 0.28 to 0.71 ns |
 | clkgen alone: ph1e falling before ph1 | at least 0.05 ns | 0.22 ns | fast_cold |
 
-Rows of each rate mode, at the corners that bound them in CI. The held output is read 0.4 of a period
+Rows of each rate mode, at the corners that bound them in CI, from the same clean-clone run on bca9c2b
+(the first stage's net conductance from its ota_core sign-off). The held output is read 0.4 of a period
 after the hold edge (160, 80, 40 and 20 ns). The full table per mode, at every corner, is not built
 yet (pending list, modes-table).
 
@@ -100,7 +101,7 @@ yet (pending list, modes-table).
 | Energy a sample over the fixed part, typical (no limit of its own) | | 152 pJ | 140 pJ | 132 pJ | 122 pJ |
 | Fixed part, the reference current, typical | at most 70 uW | 12.2 uW | 12.2 uW | 12.2 uW | 12.2 uW |
 
-One run at typical changes the rate from 10 to 2.5, 2.5 to 20 and 20 to 10 MS/s with a held 0.4 V
+One run at typical, in the same sign-off, changes the rate from 10 to 2.5, 2.5 to 20 and 20 to 10 MS/s with a held 0.4 V
 input. The first ready sample after each change is within 0.0075 % of the last sample of its mode
 (at most 0.1 %), its common mode within 15.4 mV of vcm (at most 30 mV), and ready comes at most 0.70 of
 its budget after the change (500 ns or five periods, whichever is longer). The hold-loop gain at
