@@ -47,7 +47,10 @@ Pins
    * - rate1, rate0
      - input
      - rate mode, asynchronous: 00 is 10 MS/s, 01 is 20 MS/s, 10 is 2.5 MS/s and 11 is 5 MS/s. Tied low,
-       GENSA is the circuit of the specification. Every bias current follows the rate. A change drops
+       GENSA is the circuit of the specification. Every bias current follows the rate. Until the pins
+       are synchronised, one to two clock periods, ready stays high and the old currents run: a sample
+       taken then at a faster clock can be flagged ready and still be off (9.5 % in the rate_change run
+       from 2.5 to 20 MS/s), so the ADC must discard it. A change drops
        ready and run at once and takes the circuit through the reset configuration, as a wake-up does
    * - ready
      - output

@@ -359,6 +359,11 @@ Rate modes
 - With bias drawn, every homotopy of the noise bench's track operating point failed at slow_hot, and
   the model bench stopped there (clean-clone run on 22a8823). A guess of bp, vctrl and vcmin lets it
   converge by gmin stepping, in 29 s against 3.4 minutes to fail.
+- Reading the rate_change waveform of the clean-clone run on bca9c2b again: when the clock goes from
+  2.5 to 20 MHz together with the pins, the first hold edge at the new rate is still flagged ready, and
+  its sample is 9.5 % off (0.36124 V against 0.39906 V), since the sequencer needs one to two periods to
+  synchronise the pins and the circuit still runs at a quarter of the current. The bench's rows read
+  only the samples after ready rises again. Open in the pending list (stale-ready-after-rate-change).
 - The first clean-clone run with the rate modes, on 22a8823, took 325.4 CPU minutes for the sign-off,
   and the one on bca9c2b 271.5, against 93.3 on 5e19680 that morning. The same sfdr deck at typical
   took 203 s of CPU at 05:30 and 390 s at 08:25, with bias and clkgen extracted or as schematics alike,

@@ -106,7 +106,9 @@ input. The first ready sample after each change is within 0.0075 % of the last s
 (at most 0.1 %), its common mode within 15.4 mV of vcm (at most 30 mV), and ready comes at most 0.70 of
 its budget after the change (500 ns or five periods, whichever is longer). The hold-loop gain at
 2.5 MS/s and slow_hot is missed and stands in the pending list: the first stage's common-mode sense
-resistors do not follow the current.
+resistors do not follow the current. The same run's waveform shows one more fault, also pending: when
+the clock goes from 2.5 to 20 MHz with the pins, the first sample at the new rate is still flagged ready
+and is 9.5 % off, because ready falls only once the sequencer has synchronised the pins.
 
 The settling goal is missed at the slow corners and stands in `signoff/pending` with its figures. The
 settling dip that set the figure before is gone: a 0.2 pF feedforward capacitor across each of the first
