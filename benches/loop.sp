@@ -24,16 +24,11 @@ xhigh high vdd 0 sg13g2_tiehi
 xlow low vdd 0 sg13g2_tielo
 
 * RATE
-vrate1 rate1source 0 {rate < 7.5 ? vdd : 0}
-rrate1 rate1source rate1 1k
-vrate0 rate0source 0 {rate > 15 || (rate > 3.75 && rate < 7.5) ? vdd : 0}
-rrate0 rate0source rate0 1k
-vhalf halfmodesource 0 {rate < 7.5 ? vdd : 0}
-rhalf halfmodesource halfmode 1k
-vquarter quartermodesource 0 {rate < 3.75 ? vdd : 0}
-rquarter quartermodesource quartermode 1k
-vdouble doublemodesource 0 {rate > 15 ? vdd : 0}
-rdouble doublemodesource doublemode 1k
+vrate1 rate1 0 {rate < 7.5 ? vdd : 0}
+vrate0 rate0 0 {rate > 15 || (rate > 3.75 && rate < 7.5) ? vdd : 0}
+vhalf halfmode 0 {rate < 7.5 ? vdd : 0}
+vquarter quartermode 0 {rate < 3.75 ? vdd : 0}
+vdouble doublemode 0 {rate > 15 ? vdd : 0}
 
 .if (part == 1)
 

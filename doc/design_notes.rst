@@ -364,6 +364,12 @@ Rate modes
   its sample is 9.5 % off (0.36124 V against 0.39906 V), since the sequencer needs one to two periods to
   synchronise the pins and the circuit still runs at a quarter of the current. The bench's rows read
   only the samples after ready rises again. Open in the pending list (stale-ready-after-rate-change).
+- The rate pins and the loop bench's mode levels were then driven through 1 kOhm, as pd is. In the
+  clean-clone run on 4e118a3 the loop bench's operating point at slow_hot and 2.5 MS/s then gave the
+  flip-around switch copy 19.3 Ohm against 71.7 Ohm from the lone switch's transient, and its own check
+  stopped it, so mode_phase_margin and mode_hold_loop_gain had no value there. The loop bench's sources
+  are back to those of bca9c2b. step, power, sfdr and rate_change keep the 1 kOhm, with which that run
+  met every row they hold.
 - The first clean-clone run with the rate modes, on 22a8823, took 325.4 CPU minutes for the sign-off,
   and the one on bca9c2b 271.5, against 93.3 on 5e19680 that morning. The same sfdr deck at typical
   took 203 s of CPU at 05:30 and 390 s at 08:25, with bias and clkgen extracted or as schematics alike,
