@@ -23,7 +23,8 @@ vinn inputn 0 {vdd/2}
 rinp inputp inp 50
 rinn inputn inn 50
 vcm cmsource 0 {vdd/2}
-rcm cmsource vcm 50
+vcmmeter cmsource cmmeter 0
+rcm cmmeter vcm 50
 
 * DEVICE UNDER TEST
 xdut vdd 0 inp inn outp outn vcm iref clk pd 0 0 ready gensa
@@ -35,7 +36,7 @@ xloadn outn 0 load
 .option klu
 
 .control
-save i(vdd) i(vmeter) v(outp) v(outn) v(xdut.xcore.xcmfb.sense) v(xdut.xcore.xcmfb.ap) v(xdut.xcore.xcmfb.bp) v(xdut.xcore.xcmfb.an) v(xdut.xcore.xcmfb.bn) v(xdut.xcore.vctrl)
+save i(vdd) i(vmeter) i(vcmmeter) v(outp) v(outn) v(xdut.xcore.xcmfb.sense) v(xdut.xcore.xcmfb.ap) v(xdut.xcore.xcmfb.bp) v(xdut.xcore.xcmfb.an) v(xdut.xcore.xcmfb.bn) v(xdut.xcore.vctrl)
 tran 5n 5.6u
 
 * CMFB CAPACITORS, END OF THE LAST TWO TRACK PHASES AND LAST 1 US OF POWER-DOWN
@@ -73,5 +74,10 @@ let idd = (-supply_avg + reference_avg) * 1e6
 echo "idd_ua = $&idd"
 let iref_na = reference_avg * 1e9
 echo "iref_na = $&iref_na"
+
+* VCM PIN CURRENT, SAME WINDOW, POSITIVE OUT OF THE SOURCE
+meas tran vcm_avg avg i(vcmmeter) from=4.6u to=5.6u
+let vcm_ua = vcm_avg * 1e6
+echo "vcm_ua = $&vcm_ua"
 .endc
 .end
