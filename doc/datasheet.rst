@@ -33,7 +33,8 @@ Pins
      - held output, for a load of 1 pF a side, common mode vcm
    * - vcm
      - input
-     - common-mode reference from the ADC, vdd/2
+     - common-mode reference from the ADC, vdd/2. It also carries current in power-down (Power-up and
+       power-down)
    * - iref
      - input
      - 10 uA reference current sunk by GENSA, opened in power-down
@@ -168,7 +169,7 @@ commit 4ca2e37, before the rate modes, and were not measured again.
      - typical
      - six blocks extracted
      - gensa sign-off in CI
-   * - Power-down current
+   * - Power-down current into vdd and iref
      - at most 2 uA
      - 1.54 uA
      - fast_hot
@@ -470,6 +471,10 @@ Power-up and power-down
 - From pd high until the first track phase the top plates sit at vcm_in, the outputs are shorted and held
   at vcm, and the CMFB control line is held at its nominal level, so no loop is open while the bias
   ramps. The CMFB capacitors keep their charge through power-down through a keeper on vctrl.
+- The power-down current row counts vdd and iref. A driven vcm also sources the leakage of the held
+  outputs and bottom plates into vss in power-down: 1.02 uA at fast_hot, from vdd/2 through 50 Ohm,
+  beside the row's 1.54 uA, so 2.56 uA from all pins (pd bench, ``vcm_ua``, ``signoff sim
+  signoff/gensa.toml pd --corner fast_hot`` on 28eac77, six blocks extracted).
 - Samples taken while ready is low are not valid. The first sample flagged ready is within 0.1 % at
   every corner.
 

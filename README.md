@@ -47,7 +47,7 @@ the sequencer's kit cells and the bench's tie cells are netlists, and signoff la
 | Wake-up to the first ready sample | at most 500 ns | 341 ns | slow_cold; 339 to 341 ns |
 | Error of the first ready sample | at most 0.1 % | 0.0058 % | slow_hot |
 | Active power at 10 MS/s | at most 2.8 mW | 1.33 mW | typical |
-| Power-down current | at most 2 uA | 1.54 uA | fast_hot |
+| Power-down current into vdd and iref | at most 2 uA | 1.54 uA | fast_hot |
 | Output noise, estimate from .noise | at most 200 uV | 172 uV | typical, 85 C |
 | Offset before trim, sigma of 20 samples | no limit | 3.3 mV | typical |
 | Settling at 40 ns, stretch bar | at most 0.05 % | 0.015 % | slow_cold |
