@@ -86,7 +86,7 @@ against passives of the other corner) are run outside CI by ``make crossings``. 
 Results
 -------
 
-The figures come from the clean-clone CI run of 2026-12-26 on commit bca9c2b: the gensa sign-off of the
+The figures come from the clean-clone CI run of 2026-12-27 on commit 233682a: the gensa sign-off of the
 whole circuit (its table is ``build/signoff/gensa/spec/table.md``), the ota_core sign-off of the drawn
 core alone, and one sign-off for each other drawn block. In every transistor bench of the whole circuit
 all six analog blocks are their extracted layouts (Magic, capacitance only). The rows of the
@@ -147,8 +147,8 @@ commit 4ca2e37, before the rate modes, and were not measured again.
      - gensa sign-off in CI
    * - SFDR over 6 mismatch samples
      - at least 60 dB
-     - 82.6 dB
-     - typical, 82.6 to 94.3 dB
+     - 84.3 dB
+     - typical, 84.3 to 94.1 dB
      - six blocks extracted
      - gensa sign-off in CI
    * - Power-down release to the first ready sample's settle point

@@ -378,6 +378,10 @@ Rate modes
   circuit's, and the 10 MS/s power row shares the active power row's run.
 - The loop bench at slow_hot and 20 MS/s took 6.3 CPU minutes, its operating points all by source
   stepping, past the bench's 5 minutes, so loop now has 10.
+- In the clean-clone run on 731a863 rate_change ran past its 15 minutes at typical, and the gensa
+  sign-off failed with no value for its three rows. It took 16.3 minutes alone, against about 12.5 on
+  bca9c2b, and the machine ran slower again in the run on 233682a. Each bench's time-out is now at
+  least twice its longest run there, which met every row.
 
 Benches
 -------

@@ -26,7 +26,7 @@ compensation zero follows gm6 across corners and while the bias ramps up out of 
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-26 on commit bca9c2b (`.ci/run`, whose
+The figures below come from the clean-clone CI run of 2026-12-27 on commit 233682a (`.ci/run`, whose
 `signoff run signoff/gensa.toml` leaves its table in `build/signoff/gensa/spec/table.md`, and `signoff
 run` on each block's configuration). In every bench of the whole circuit all six analog blocks are their
 extracted layouts (Magic, capacitance only): bias, clkgen, bootswitch, sampler, cmfb and ota_core. Only
@@ -43,7 +43,7 @@ the sequencer's kit cells and the bench's tie cells are netlists, and signoff la
 | Phase margin, ota_core alone in its hold network | at least 60 deg | 82.5 deg | fast_hot; 82.5 to 96.5 deg |
 | Common-mode loop phase margin | at least 45 deg | 102.8 deg | fast_hot; 102.8 to 107.9 deg |
 | SFDR, 64 samples, 4.84375 MHz | at least 60 dB | 79.3 dB | slow_cold; 79.3 to 89.8 dB |
-| SFDR over 6 mismatch samples | at least 60 dB | 82.6 dB | typical, sample 3; 82.6 to 94.3 dB |
+| SFDR over 6 mismatch samples | at least 60 dB | 84.3 dB | typical, sample 3; 84.3 to 94.1 dB |
 | Wake-up to the first ready sample | at most 500 ns | 341 ns | slow_cold; 339 to 341 ns |
 | Error of the first ready sample | at most 0.1 % | 0.0058 % | slow_hot |
 | Active power at 10 MS/s | at most 2.8 mW | 1.33 mW | typical |
@@ -85,7 +85,7 @@ Rows of our own configuration, which the reviews of the plan asked for:
 | clkgen alone: smallest gap between the phases at 20 MHz | at least 0.1 ns | 0.28 ns | fast_cold; 0.28 to 0.71 ns |
 | clkgen alone: ph1e falling before ph1 | at least 0.05 ns | 0.22 ns | fast_cold |
 
-Rows of each rate mode, at the corners that bound them in CI, from the same clean-clone run on bca9c2b
+Rows of each rate mode, at the corners that bound them in CI, from the same clean-clone run on 233682a
 (the first stage's net conductance from its ota_core sign-off). The held output is read 0.4 of a period
 after the hold edge (160, 80, 40 and 20 ns). The full table per mode, at every corner, is not built
 yet (pending list, modes-table).
@@ -198,12 +198,12 @@ make crossings
 runs the tests, then `signoff run` on each configuration in `signoff/`. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`.ci/run` prints the sign-off's wall time and CPU minutes at its end. The clean-clone run of 2026-12-26
-on commit bca9c2b, with an empty HOME on this project's 8 cores, exited 0 in 2872 s, of which the
-sign-off took 2739 s and 271.5 CPU minutes. That is over the budget of 180 CPU minutes, and it stands in
-the pending list. The machine ran about half as fast as in the run on 5e19680 that morning, which
-printed 93.3 CPU minutes before the rate modes: the same sfdr run took 203 s of CPU then and 396 s in
-this run. The tables above are that run's figures.
+`.ci/run` prints the sign-off's wall time and CPU minutes at its end. The clean-clone run of 2026-12-27
+on commit 233682a, with an empty HOME on this project's 8 cores, exited 0 in 4967 s, of which the
+sign-off took 4719 s and 468.3 CPU minutes. That is over the budget of 180 CPU minutes, and it stands in
+the pending list. The machine ran slower than in the runs before: an sfdr run took up to 793 s there,
+against 396 s on bca9c2b and 203 s on 5e19680, which printed 93.3 CPU minutes before the rate modes.
+The tables above are that run's figures.
 
 ## Layout of the repository
 
