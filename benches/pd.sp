@@ -79,5 +79,12 @@ echo "iref_na = $&iref_na"
 meas tran vcm_avg avg i(vcmmeter) from=4.6u to=5.6u
 let vcm_ua = vcm_avg * 1e6
 echo "vcm_ua = $&vcm_ua"
+
+* SETTLED POWER-DOWN, THE OPERATING POINT AT T = 0
+* pd is high and the clock low there. The window above is still settling towards it.
+let idd_op_ua = (-i(vdd)[0] + i(vmeter)[0]) * 1e6
+echo "idd_op_ua = $&idd_op_ua"
+let vcm_op_ua = i(vcmmeter)[0] * 1e6
+echo "vcm_op_ua = $&vcm_op_ua"
 .endc
 .end
