@@ -472,9 +472,13 @@ Power-up and power-down
   at vcm, and the CMFB control line is held at its nominal level, so no loop is open while the bias
   ramps. The CMFB capacitors keep their charge through power-down through a keeper on vctrl.
 - The power-down current row counts vdd and iref. A driven vcm also sources the leakage of the held
-  outputs and bottom plates into vss in power-down: 1.02 uA at fast_hot, from vdd/2 through 50 Ohm,
-  beside the row's 1.54 uA, so 2.56 uA from all pins (pd bench, ``vcm_ua``, ``signoff sim
-  signoff/gensa.toml pd --corner fast_hot`` on 28eac77, six blocks extracted).
+  outputs and bottom plates into vss. At fast_hot, with vcm from vdd/2 through 50 Ohm, the power-down
+  operating point draws 0.89 uA from vcm and 1.53 uA into vdd and iref, so 2.41 uA from all pins. The
+  currents settle towards it over a few microseconds: 3 to 4 us after pd rises, in the row's window, vcm
+  gives 1.02 uA and the row reads 1.54 uA (pd bench, ``vcm_op_ua``, ``idd_op_ua``, ``vcm_ua`` and
+  ``idd_ua``, ``signoff sim signoff/gensa.toml pd --corner fast_hot`` on 0c23ad0, six blocks extracted).
+  Entering power-down at zero input, vcm gives 16 pC in the first 4 us, at most 0.37 mA (the deck of
+  0ff8c2c with its waveform written, a scratch run).
 - Samples taken while ready is low are not valid. The first sample flagged ready is within 0.1 % at
   every corner.
 

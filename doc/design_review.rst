@@ -448,10 +448,11 @@ commit bca9c2b, with all six analog blocks extracted, unless the row names a scr
      - step at 20 MS/s: 0.0088 % at typical, 0.015 % at slow_hot and 1.2 V, and 0.031 % at slow_hot
        and 1.08 V, all within 0.1 %.
    * - 42
-     - The power-down row counts vdd and iref, and vcm's leakage current went unstated.
+     - vcm's current in power-down went unstated.
      - minor
-     - The datasheet names the row's pins and gives vcm's current.
-     - pd prints ``vcm_ua``: 1.02 uA at fast_hot (``signoff sim`` on 28eac77).
+     - The datasheet gives the power-down row's pins, vdd and iref, and vcm's current.
+     - pd prints ``vcm_op_ua``, 0.89 uA settled at fast_hot, 1.02 uA in the row's window
+       (``signoff sim`` on 0c23ad0).
 
 Headroom against the device table
 ---------------------------------
